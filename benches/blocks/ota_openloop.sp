@@ -1,0 +1,112 @@
+ota open-loop gain with the gain of -2 network as load
+.include models.inc
+
+* supply and power-down
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+
+* bias references from unit devices at 2.5 uA
+ibpref vbpref 0 2.5u
+xbpref vbpref vbpref vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+ibtref vbtref 0 2.5u
+xbtref vbtref vbtref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+ibnref vdd vbnref 2.5u
+xbnref vbnref vbnref 0 0 sg13_lv_nmos w=4u l=4u ng=1
+
+* cascode gate references for 0.22 v across the sources
+vpcs vdd pcs 0.22
+ibpcref vbpcref 0 2.5u
+xbpcref vbpcref vbpcref pcs vdd sg13_lv_pmos w=4u l=4u ng=1
+vncs ncs 0 0.22
+ibncref vdd vbncref 10u
+xbncref vbncref vbncref ncs 0 sg13_lv_nmos w=8u l=1u ng=2
+
+* bias sources, set to the references before the amplifier is solved
+vbp vbp 0 {vdd-0.6}
+vbt vbt 0 {vdd-0.46}
+vbn vbn 0 0.32
+vbpc vbpc 0 {vdd-0.85}
+vbnc vbnc 0 0.6
+
+* amplifier
+x1 vdd 0 inp inn o1p o1n tailwell vbp vbt vbpc vbn vbnc pd pdb rajo_ota1
+x2 vdd 0 o1p o1n outp outn vbt pd pdb rajo_ota2
+
+* common-mode loop stand-in with a gain of 1.2
+voffset offset 0 0.12
+btailwell twdrive 0 v = max(vdd-0.28, min(vdd, vdd-v(offset)-1.2*((v(outp)+v(outn))/2-vdd/2)))
+rtailwell twdrive tailwell 1k
+
+* gain of -2 network, opened for ac by the inductors
+vsourcep sp 0 0.3
+vsourcen sn 0 0.3
+rsourcep sp ap 1k
+rsourcen sn an 1k
+xrinp ap nxp 0 rppd w=1e-6 l=192e-6 m=1 b=0
+xrinn an nxn 0 rppd w=1e-6 l=192e-6 m=1 b=0
+xrfbp outn nxp 0 rppd w=1e-6 l=384e-6 m=1 b=0
+xrfbn outp nxn 0 rppd w=1e-6 l=384e-6 m=1 b=0
+lbreakp nxp inp 1e9
+lbreakn nxn inn 1e9
+xcloadp outp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcloadn outn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* differential test signal
+vdrive drive 0 0 ac 1
+edrivep dp 0 drive 0 0.5
+edriven dn 0 drive 0 -0.5
+cdrivep dp inp 1
+cdriven dn inn 1
+
+* Newton fails at ss, -20 C from a cold start, and the transient fallback would leave the
+* inductors open, so the main nodes get start values.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(o1p)=0.45 v(o1n)=0.45 v(inp)=0.4 v(inn)=0.4
++ v(nxp)=0.4 v(nxn)=0.4 v(tailwell)={vdd-0.12} v(x1.cs)={vdd-0.35} v(x1.fp)=0.22 v(x1.fn)=0.22
++ v(x1.tp)={vdd-0.22} v(x1.tn)={vdd-0.22}
+
+.control
+set num_threads=1
+
+* bias from the references
+op
+let vbpvalue = v(vbpref)
+alter vbp dc = $&vbpvalue
+let vbtvalue = v(vbtref)
+alter vbt dc = $&vbtvalue
+let vbnvalue = v(vbnref)
+alter vbn dc = $&vbnvalue
+let vbpcvalue = v(vbpcref)
+alter vbpc dc = $&vbpcvalue
+let vbncvalue = v(vbncref)
+alter vbnc dc = $&vbncvalue
+
+* centre the stand-in on the balance point
+op
+let offsetnew = v(vdd) - v(tailwell)
+alter voffset dc = $&offsetnew
+op
+let cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
+let loop_dc_error_mv = 1000*(v(inp)-v(nxp))
+echo "cm_error_mv = $&cm_error_mv"
+echo "loop_dc_error_mv = $&loop_dc_error_mv"
+
+ac dec 40 1 1g
+let gain = vdb(outp,outn)
+let phase = 180/pi*cph(v(outp,outn))
+meas ac gain_low find gain at=1
+meas ac ugf when gain=0
+meas ac phase_ugf find phase when gain=0
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phase_ugf
+echo "gain_db = $&gain_low"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+
+* input capacitance of one side at 1 mhz, 0.5 v drive
+let input_admittance = abs(imag(i(edrivep)))/(2*pi*frequency*0.5)
+meas ac input_cap find input_admittance at=1meg
+let cin_ff = 1e15*input_cap
+echo "cin_ff = $&cin_ff"
+.endc
+.end

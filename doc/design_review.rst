@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each fault below was shown by a worked case. The plan was changed for each and no limit was eased. The second table holds the cases of a later reading of the plan and the specification, which was done without simulation.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain mirror of the CMFB reference current gives a gain near 0.3 from output common mode to tailwell, so 1 uA of sink, top and tail imbalance at o1 moves the output common mode by about 150 mV and mismatch alone passes 40 mV.
+     - high
+     - The CMFB draws k times the reference current from tailwell against a fixed PMOS source of k-1 times its nominal value. Sinks, tops and tail are mirrored from one reference, and the sense and reference devices are 10 um2 or more.
+     - output_cm, output_cm_mismatch (swing)
+   * - Body-driven sensing is even in the signal, so at 800 mVpp the output common mode rises by 65 to 85 mV, which a bench at zero input never sees.
+     - high
+     - Each sense and reference device has its own rppd source resistor. The common mode is judged over the full swing.
+     - output_cm (swing)
+   * - With both outputs near vdd the network lifts the pair's gates to 0.56 V at ss, -20 C, and a pair with a large \|Vgs\| is starved, so the outputs stay at the rail.
+     - high
+     - The pair's \|Vgs\| stays at or below 0.45 V at ss, -20 C. The swing bench overdrives the macro, both outputs high among other states, and judges the common mode after recovery.
+     - swing, output_cm
+   * - At wake-up the outputs start at vss while the CMFB sense sources rise to a PMOS \|Vgs\| within tens of nanoseconds, which forward biases the sense wells by 0.35 to 0.45 V. A supply ramp does the same.
+     - high
+     - The CMFB tail stays off, with the sense sources at vss, until both outputs have risen. The detector has no latch (see the second table).
+     - well_forward_bias (swing), wake_well_forward_bias, startup_well_forward_bias
+   * - A pair of 115 um2 per device puts a pole near 5.9 MHz on the 33.8 kOhm network, below the loop crossover, and 0.1% settling takes about 380 ns.
+     - high
+     - The pair stays near 40 um2 and the noise area goes into the folding sinks and top sources. The step bench prints the gain -2 loop's phase margin.
+     - settling_typical, settling, noise, step.loop_pm_deg
+   * - With its whole tail on the reference side the CMFB drop reaches 360 to 410 mV at ff, 85 C.
+     - medium
+     - The largest drop is bounded below 280 mV by construction at every corner.
+     - well_forward_bias (swing overload)
+   * - The tailwell pole lies at 15 to 30 MHz, not above 60 MHz, and a plain loop break puts the well capacitance on the wrong side.
+     - medium
+     - The CMFB crossover is budgeted near 2 MHz, and cmloop uses double injection at tailwell inside the closed gain -2 bench with the well capacitance in the schematic.
+     - cmfb_phase_margin (cmloop)
+   * - With a weak CMFB the common mode takes about 1.3 us to settle after power-down, so wake-up takes 1.65 us against a 1 us budget.
+     - medium
+     - The CMFB gain of the first case raises the common-mode bandwidth near 2 MHz, and the common mode gets 600 ns of a 1.2 us wake-up target.
+     - wake_up
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A tailwell drop bounded by full steering to 280 mV leaves a resting drop near 56 mV with k = 4, and with degenerated sensing the gain to tailwell falls near 0.16, so 0.13 uA of mismatch uses up 40 mV and the common-mode bandwidth falls near 0.3 MHz.
+     - high
+     - The drop is bounded by a separate clamp device in series with the mirror, and k was raised to 9. The case still holds for the first cut, whose gain is 0.27, and it is listed as open under output_cm, output_cm_mismatch and wake_up.
+     - output_cm_mismatch, wake_up, cmfb_phase_margin
+   * - A latched CMFB enable stays on when an overdrive takes one output to vss, and that sense well is forward biased by about 0.4 V.
+     - high
+     - The detector has no latch. The CMFB tail turns off whenever either output falls below its lower threshold and on again above the upper one, both below the 0.34 V of normal swing.
+     - well_forward_bias (swing overdrives both ways)
+   * - Nothing clears a latch on a supply ramp, and no row judges well bias after the 100 us ramp.
+     - high
+     - Without a latch there is no state to clear. The project row startup_well_forward_bias holds startup.well_fwd_mv to 300 mV at both ramp times.
+     - startup_well_forward_bias
+   * - The common-mode figure counts only windows where the output is in range, so an output that stays at the rail after overload passes, and a differential overdrive never puts both outputs at vdd.
+     - high
+     - The windows after each overdrive start 2 us after it ends, whatever the outputs do, and the swing bench adds an overdrive that takes both outputs to vdd.
+     - output_cm (swing)
+   * - Wake-up and start-up settle to the run's own final value, so a macro that stays dead passes.
+     - high
+     - The wake bench fails unless the final differential output is within 10 mV of 200 mV and the common mode within 25 mV of vdd/2. The startup bench fails unless the supply current has reached 50 uA and the common mode is within 25 mV of vdd/2. The step bench fails unless the step is within 20 mV of 400 mV.
+     - wake_up, bias_startup, settling
