@@ -5,34 +5,26 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vsp srcp 0 0.3
 vsn srcn 0 0.3
-xdut vdd 0 inp inn outp outn pd rajo
+xdut vdd 0 inp innpin outp outn pd rajo
 
-* dc bias through the gain -2 network with its feedback open above dc
-rsp srcp ap 1k
-rsn srcn an 1k
-xrinp ap inn 0 rppd w=1u l=193.19u b=0 m=1
-xrinn an inp 0 rppd w=1u l=193.19u b=0 m=1
-xrfp outp fbp 0 rppd w=1u l=386.65u b=0 m=1
-xrfn outn fbn 0 rppd w=1u l=386.65u b=0 m=1
-lfp fbp inn 1g
-lfn fbn inp 1g
-cfp fbp 0 1
-cfn fbn 0 1
+* gain -2 network without noise of its own, so that only the macro's noise is referred to its input
+rsp srcp ap 1k noisy=0
+rsn srcn an 1k noisy=0
+rinp ap inn 50k noisy=0
+rinn an inp 50k noisy=0
+rfp outp inn 100k noisy=0
+rfn outn inp 100k noisy=0
 xclp outp 0 cap_cmim w=25.8u l=25.8u m=1
 xcln outn 0 cap_cmim w=25.8u l=25.8u m=1
 
-* the inputs are held at ac ground by the source, so network noise stays out
-vin acp 0 dc 0 ac 1
-ein acn 0 acp 0 -1
-cip inp acp 1
-cin inn acn 1
+* a source in series with one input pin refers the output noise to the differential input
+vt innpin inn dc 0 ac 1
 
 .control
 set num_threads=1
-noise v(outp,outn) vin dec 20 20 20k
+noise v(outp,outn) vt dec 20 20 20k
 setplot noise2
-* vin drives the inputs in opposite phase, so the difference is twice vin
-let vn_uvrms = 2*inoise_total*1e6
+let vn_uvrms = inoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 .endc
 .end

@@ -16,11 +16,11 @@ First review
      - Covered by
    * - A plain mirror of the CMFB reference current gives a gain near 0.3 from output common mode to tailwell, so 1 uA of sink, top and tail imbalance at o1 moves the output common mode by about 150 mV and mismatch alone passes 40 mV.
      - high
-     - The CMFB draws k times the reference current from tailwell against a fixed PMOS source of k-1 times its nominal value. Sinks, tops and tail are mirrored from one reference, and the sense and reference devices are 10 um2 or more.
+     - The plan drew k times the reference current from tailwell against a fixed PMOS source of k-1 times its nominal value, with sinks, tops and tail mirrored from one reference and sense and reference devices of 10 um2 or more. The second table's first case replaced the k mirror in the built CMFB.
      - output_cm, output_cm_mismatch (swing)
    * - Body-driven sensing is even in the signal, so at 800 mVpp the output common mode rises by 65 to 85 mV, which a bench at zero input never sees.
      - high
-     - Each sense and reference device has its own rppd source resistor. The common mode is judged over the full swing.
+     - Each sense and reference device has its own rppd source resistor, and each output has its own sense pair, so the exponential part of the shift cancels. The common mode is judged over the full swing.
      - output_cm (swing)
    * - With both outputs near vdd the network lifts the pair's gates to 0.56 V at ss, -20 C, and a pair with a large \|Vgs\| is starved, so the outputs stay at the rail.
      - high
@@ -60,7 +60,7 @@ Second review
      - Covered by
    * - A tailwell drop bounded by full steering to 280 mV leaves a resting drop near 56 mV with k = 4, and with degenerated sensing the gain to tailwell falls near 0.16, so 0.13 uA of mismatch uses up 40 mV and the common-mode bandwidth falls near 0.3 MHz.
      - high
-     - The drop is bounded by a separate clamp device in series with the mirror, and k was raised to 9. The case still holds for the first cut, whose gain is 0.27, and it is listed as open under output_cm, output_cm_mismatch and wake_up.
+     - The resting drop now comes from a replica of the first stage's balance inside the CMFB, so it follows the needed drop at every corner (within 4.5 mV on the block). Each output has its own sense pair against a reference at vcm with its own tail, which cancels the even swing term without heavy degeneration and gives a gain of 0.7 with no mirror ratio to match. A clamp referenced to tailwell limits the drop to about 1.8 times its resting value.
      - output_cm_mismatch, wake_up, cmfb_phase_margin
    * - A latched CMFB enable stays on when an overdrive takes one output to vss, and that sense well is forward biased by about 0.4 V.
      - high

@@ -47,19 +47,21 @@ let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 
 * operating point table
-foreach dev mtail mtailsw msensep msensen mref1 mref2 minject mlimit mrepsrc mthrsrc mcmptail mgainsrc mthrp mcmpp mcmpn mcmpr
+foreach dev mtailp mtailswp mstarvp mtailn mtailswn mstarvn msensep msensen mref1 mref2 mlimit mgl mrep mrepc mx mrepsrc mlb mlowsrcp mlowsrcn mthrsrc mcmptail mgainsrc mthrp mcmpp mcmpn mcmpr
   let id = 1e6 * @n.x1.x{$dev}.nsg13_lv_pmos[ids]
   let vd = @n.x1.x{$dev}.nsg13_lv_pmos[vds]
   let vs = @n.x1.x{$dev}.nsg13_lv_pmos[vdss]
   echo "op $dev id_ua $&id vds $&vd vdsat $&vs"
 end
-foreach dev mdiode mmirror mcasc mrepcasc mrepdiode mthrn mthrsink mcmpdiode mcmpout mgain
+foreach dev mdiode mmirror mcasc mx0 mxd mxq mxqc mrepsink mrepsinkc mrepcasc mrepdiode mlbc mlbd mlowp mlown mthrn mthrsink mcmpdiode mcmpout mgain
   let id = 1e6 * @n.x1.x{$dev}.nsg13_lv_nmos[ids]
   let vd = @n.x1.x{$dev}.nsg13_lv_nmos[vds]
   let vs = @n.x1.x{$dev}.nsg13_lv_nmos[vdss]
   echo "op $dev id_ua $&id vds $&vd vdsat $&vs"
 end
-echo "op nodes tail $&v(x1.tail) sensep $&v(x1.sensep) refs1 $&v(x1.refs1) ref $&v(x1.ref) kc $&v(x1.kc) kd $&v(x1.kd) vc $&v(x1.vc) thrb $&v(x1.thrb) cmpx $&v(x1.cmpx) notready $&v(x1.notready) en $&v(x1.en)"
+echo "op nodes tailp $&v(x1.tailp) sensep $&v(x1.sensep) refs1 $&v(x1.refs1) ref $&v(x1.ref) kc $&v(x1.kc) kd $&v(x1.kd) vc $&v(x1.vc) gl $&v(x1.gl) rw $&v(x1.rw) x $&v(x1.x) xr $&v(x1.xr) n1 $&v(x1.n1) cg $&v(x1.cg) pg $&v(x1.pg) lowp $&v(x1.lowp) en $&v(x1.en)"
+let drop_replica = 1000 * (v(vdd) - v(x1.rw))
+echo "drop_replica_mv = $&drop_replica"
 
 * gain at vcm, from a sweep downwards so the detector stays on
 dc vocm $vsupply 0.34 -0.002
@@ -71,14 +73,13 @@ meas dc drop_at_vdd_mv find dropsw at=$vsupply
 meas dc drop_at_035_mv find dropsw when v(ocm)=0.35
 wrdata dc_sweep.txt dropsw gain
 
-* zero reference current: outputs held below the detector threshold
+* outputs below the detector threshold: pairs starved and no drop, so the outputs can rise
 alter vocm dc = 0.15
 op
 let drop0 = 1000 * (v(vdd) - v(tailwell))
 let iref0 = 1e6 * @n.x1.xmdiode.nsg13_lv_nmos[ids]
-echo "drop_zero_ref_mv = $&drop0"
-echo "iref_zero_ua = $&iref0"
-echo "tailwell_zero_ref_v = $&v(tailwell)"
+echo "drop_not_ready_mv = $&drop0"
+echo "iref_not_ready_ua = $&iref0"
 
 * power-down: bias lines at their rails, vcm and outputs at vss
 alter vpd dc = $vsupply
@@ -91,6 +92,6 @@ alter vocm dc = 0
 op
 let idd_pd = -1e9 * i(vdd)
 echo "idd_pd_na = $&idd_pd"
-echo "pd nodes tailwell $&v(tailwell) tail $&v(x1.tail) sensep $&v(x1.sensep) ref $&v(x1.ref) kc $&v(x1.kc) kd $&v(x1.kd) vc $&v(x1.vc) thra $&v(x1.thra) thrb $&v(x1.thrb) cmps $&v(x1.cmps) cmpx $&v(x1.cmpx) notready $&v(x1.notready) en $&v(x1.en) enb $&v(x1.enb)"
+echo "pd nodes tailwell $&v(tailwell) tailp $&v(x1.tailp) sensep $&v(x1.sensep) ref $&v(x1.ref) kc $&v(x1.kc) kd $&v(x1.kd) vc $&v(x1.vc) gl $&v(x1.gl) rw $&v(x1.rw) x $&v(x1.x) xr $&v(x1.xr) ixd $&v(x1.ixd) n1 $&v(x1.n1) nb $&v(x1.nb) gq $&v(x1.gq) lowp $&v(x1.lowp) bothb $&v(x1.bothb) thra $&v(x1.thra) thrb $&v(x1.thrb) cmpx $&v(x1.cmpx) notready $&v(x1.notready) en $&v(x1.en) enb $&v(x1.enb)"
 .endc
 .end

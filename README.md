@@ -20,28 +20,42 @@ RAJO is a fully differential amplifier hard macro for IHP SG13G2. It is the loop
 | outp, outn | output | differential output, common mode vdd/2, 800 mVpp differential full scale |
 | pd | input | power-down, active high |
 
+## Design
+
+| Block | Contents | Current at tt (block testbench) |
+|---|---|---|
+| rajo_bias | weak-inversion beta multiplier over a 45 kOhm rppd with a start-up latch that switches itself off, cascoded reference legs for vbp, vbt, vbpc, vbn and vbnc, the rppd divider for vcm, the pd inverter and the power-down switches | 28.5 uA |
+| rajo_ota1 | PMOS input pair (56u/0.7u) in its own well, a tail of six unit devices with five of them on the tailwell n-well, NMOS folding sinks of 128 um2 and cascoded PMOS top sources of 64 um2 | 38.5 uA |
+| rajo_ota2 | NMOS common source with a PMOS load of 50 uA per side, and a 1.1 pF cap_cmim in series with a 3.7 kOhm rppd from the output to o1 | 101 uA |
+| rajo_cmfb | for each output a sense PMOS with its well on the output against a reference PMOS with its well at vcm, each pair with its own 7.5 uA tail and 10 kOhm source resistors, the sense current against a mirror of the reference current into a 58 kOhm rppd load from vdd, a replica of the first stage's balance that sets the resting drop, a clamp on the drop, and a wake-up detector with hysteresis and no latch | 42 uA |
+
+The first stage balances only at one tailwell drop, which follows absolute temperature (136 mV at tt, 121 mV at ss, 155 mV at ff). The CMFB takes its resting drop from a replica of that balance, so its error at rest stays within 4.5 mV of drop at the three corners, and its gain of 0.7 from output common mode to drop corrects the rest. While either output is below about 0.25 V the CMFB pairs are off, tailwell is at vdd and the first stage lifts the outputs. Sense and reference devices, cascodes and clamp are described beside each device in the schematics.
+
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet), as printed by `signoff run signoff/rajo.toml` at each corner (tt: 1.2 V, 27 C; ss: 1.08 V, -20 C, wcs passives; ff: 1.32 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt. Rows that are not met stand in signoff/pending with their reason.
+Every figure below is from the schematics with estimated wire and well loads (no layout is drawn yet), as printed by `signoff run signoff/rajo.toml`, the run that CI makes, at each corner (tt: 1.2 V, 27 C; ss: 1.08 V, -20 C, wcs passives; ff: 1.32 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| DC gain (dB) | at least 60 | 77.8 | not measured | 69.5 | open at ss |
-| Unity-gain frequency (MHz) | at least 15 | 27.7 | not measured | 35.8 | open at ss |
-| Phase margin (deg) | at least 55 | 75.9 | not measured | 74.8 | open at ss |
-| CMFB phase margin (deg) | at least 50 | 72.6 | not measured | 71.1 | open at ss |
-| 0.1% settling, 400 mV step (ns) | at most 300 | 137.2 | 366.7 | 145.3 | met at tt, open at ss |
-| Output common mode error (mV) | at most 25 | 65.1 | 533 | 61.5 | open |
-| Output common mode under mismatch (mV) | at most 40 | 355 | | | open |
-| Input offset sigma (mV) | at most 3 | 0.76 | | | met |
-| Input noise, 20 Hz to 20 kHz (uVrms) | at most 20 | 15.9 | 1904 | 17.0 | open at ss |
-| Wake-up (us) | at most 2 | fails | fails | fails | open |
-| Power-down current (nA) | at most 500 at ff | 7.9 | 0.5 | 201.7 | met |
-| Supply power (uW) | at most 400 at tt | 218.4 | | | met |
-| Well forward bias (mV) | at most 300 | 279.5 | 343.9 | 244.1 | open at ss |
-| Bias start-up (us) | at most 2 | fails | fails | fails | open |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| DC gain (dB) | at least 60 | 77.6 | 78.5 | 69.3 |
+| Unity-gain frequency (MHz) | at least 15 | 27.4 | 21.2 | 35.4 |
+| Phase margin (deg) | at least 55 | 74.0 | 73.9 | 72.2 |
+| CMFB phase margin (deg) | at least 50 | 74.3 | 76.4 | 70.4 |
+| 0.1% settling, 400 mV step (ns) | at most 300 | 137.4 | 167.5 | 145.7 |
+| Output common mode error (mV) | at most 25 | 10.8 | 13.8 | 5.1 |
+| Output common mode error, 30 samples (mV) | at most 40 | 29.8 | | |
+| Input offset sigma, 30 samples (mV) | at most 3 | 0.76 | | |
+| Input noise, 20 Hz to 20 kHz (uVrms) | at most 20 | 15.7 | 14.6 | 16.9 |
+| Wake-up (us) | at most 2 | 1.04 | 1.51 | 0.78 |
+| Power-down current (nA) | at most 500 at ff | 18.0 | 1.6 | 373.9 |
+| Supply power (uW) | at most 400 at tt | 251.7 | | |
+| Well forward bias, swing testbench (mV) | at most 300 | 262.0 | 250.5 | 287.4 |
+| Bias start-up, 1 us and 100 us ramps (us) | at most 2 | 0.51, 0 | 1.85, 0 | 0.22, 0 |
+| Model against transistors (%) | at most 15 | not built | | |
 
-The common mode is the open problem of this first cut. The CMFB's resting drop does not follow the drop that the first stage needs across corners, and its gain from output common mode to tailwell is only 0.27, so the output common mode sits 60 mV from vdd/2 at tt and ff and at the rail at ss. Wake-up and start-up fail on the same error, since both testbenches require the common mode to end within 25 mV of vdd/2.
+The stretch row on power-down current at 27 C (50 nA) is met at 18.0 nA. THD comes from the model, which is not built yet. Two rows of the project's own hold the well forward bias of the startup testbench (at most 252 mV) and of the wake testbench (at most 235 mV) to 300 mV as well.
+
+The operating points of the closed-loop testbenches are found by ngspice's transient fallback, because Newton iteration from its default start does not converge on the whole macro. signoff notes this for each such testbench. The wake, startup and step testbenches fail when the outputs do not end at their intended levels.
 
 ## Use
 

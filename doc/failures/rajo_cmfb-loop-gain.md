@@ -1,7 +1,7 @@
 # rajo_cmfb common-mode gain
 
-The gain G from output common mode to the tailwell drop is 0.25 to 0.29 over the corners, against a target of at least 1. The source resistors that hold the common-mode shift at full swing below 10 mV set it. The body effect itself is curved (the threshold follows the square root of the source-to-well voltage), so even with very large resistors about 7 mV of shift remains at 800 mVpp, which leaves little room for the exponential part. The resistors therefore had to be 250 kOhm, and the reference side then changes by only about 0.25 of its current per volt of output common mode.
+The first cut had a gain G from output common mode to the tailwell drop of 0.25 to 0.29. Its four devices shared one tail, so the sum of the two sense currents rose with the differential swing, and 250 kOhm source resistors were needed to hold that shift, which left only about 0.25 of the reference current per volt.
 
-With the drop at rest fixed at 0.12 V, G is about 0.12 * 0.25 * k, or 0.03 per unit of mirror ratio k, so G of 1 needs k near 33. The tailwell pole limits the load resistor to about 100 kOhm, so the reference current cannot fall below about 1.2 uA, and k of 33 would take about 45 uA. The block uses k = 9 at 15 uA, above the 10 uA budget, as a compromise.
+Each output now has its own pair (sense against a reference at vcm) with its own tail. The current that a pair gives to its reference side is odd in the differential signal, so the swing shift of the exponential part cancels without heavy degeneration, and 10 kOhm source resistors remain. The body transconductance was measured at about 1.2 per volt of the device current, well below the 0.12 of gate transconductance that was assumed, so G needs 7.5 uA per pair with a 60 kOhm load. The sense drains feed kc directly against a one to one mirror of the reference currents, so no ratio k has to be matched and the difference is zero at rest.
 
-Note that the gain does not help against errors inside the block. A fractional error e in the mirror ratio or in the fixed source shifts the drop by 0.12 * k * e, which refers to the output as e / 0.25 V whatever k is. One percent of mirror or source mismatch therefore moves the output common mode by about 40 mV.
+G is 0.70, 0.70 and 0.68 at tt, ss and ff on the block. In the macro the CM loop crosses unity at 2.1 MHz, 1.5 MHz and 2.8 MHz with 74, 76 and 70 degrees of phase margin.
