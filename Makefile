@@ -27,7 +27,7 @@ CAP ?= $(word 3,$(corner_words))
 VDD ?= $(word 4,$(corner_words))
 TEMP ?= $(word 5,$(corner_words))
 
-.PHONY: all netlists block sim mc wake test clean
+.PHONY: all netlists block sim mc wake crossings test clean
 
 CONFIG := signoff/rajo.toml
 BENCHES := openloop cmloop step idle noise wake pdcur swing startup
@@ -43,6 +43,11 @@ mc: netlists
 
 wake: netlists
 	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# the corners of tests/cases/crossings.toml, outside CI
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,ss_cold_high,ss_bcs,ff_wcs
+crossings: netlists
+	signoff sim tests/cases/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

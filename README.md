@@ -57,6 +57,27 @@ The stretch row on power-down current at 27 C (50 nA) is met at 18.0 nA. THD com
 
 The operating points of the closed-loop testbenches are found by ngspice's transient fallback, because Newton iteration from its default start does not converge on the whole macro. signoff notes this for each such testbench. The wake, startup and step testbenches fail when the outputs do not end at their intended levels.
 
+## Crossings
+
+`make crossings` runs every testbench at six corners that the specification's ranges allow beyond the three of sign-off (configuration tests/cases/crossings.toml, outside CI). At ff at -20 C and 1.08 V, at ss at -20 C and 1.32 V, and at ff at 85 C and 1.32 V with wcs passives every row is met. Three crossings miss rows, and they stand in signoff/pending.
+
+| Crossing | Failure | Cause |
+|---|---|---|
+| ss, 1.08 V, 85 C, wcs | output common mode 62.8 mV from vdd/2, so wake-up and start-up fail too | the vbp reference leg of rajo_bias runs out of headroom, a unit at vbp carries 6% less than a unit at vbn, and the CMFB replica gives 40 mV too little drop |
+| ff, 1.08 V, 85 C, bcs | output common mode 52.3 mV from vdd/2, wake-up and start-up | the same |
+| ss, 1.08 V, -20 C, bcs | outputs held at the rail after overdrive (531 mV), start-up 4.7 us | the CMFB clamp is only 3 mV above the drop that the first stage needs to leave the rail |
+
+The vbp leg's NMOS cascode is also 17 mV short of saturation at tt. The causes, and a replica that was tried and removed, are written up in doc/failures and doc/attempts.
+
+## Planted faults
+
+Each fault is a patch in tests/cases that signoff applies to a copy of the project. Both are caught in CI.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| sense and reference wells of the CMFB swapped, so the common-mode feedback turns positive | fault_cmfb_wells_swapped.patch | output_cm |
+| Miller capacitors wired straight to o1, which shorts the nulling resistors | fault_nulling_resistor_shorted.patch | phase_margin (35 deg at tt) |
+
 ## Use
 
 The sign-off tool `signoff` must be installed on the machine, with ngspice 45, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
@@ -66,7 +87,7 @@ make sim CORNER=tt     # every testbench at one corner (tt, ss or ff)
 make test              # the whole sign-off, as CI runs it
 ```
 
-`make` alone netlists the xschem schematics into build/. `make mc SEED=7` runs the mismatch rows with another draw of samples, and `make wake CORNER=ss` runs the wake-up testbench alone. A block-level deck of benches/blocks runs by hand with `make block BENCH=ota_op CELLS="rajo_ota1 rajo_ota2" CORNER=ss`.
+`make` alone netlists the xschem schematics into build/. `make mc SEED=7` runs the mismatch rows with another draw of samples, `make wake CORNER=ss` runs the wake-up testbench alone, and `make crossings` runs every testbench at the crossings. A block-level deck of benches/blocks runs by hand with `make block BENCH=ota_op CELLS="rajo_ota1 rajo_ota2" CORNER=ss`.
 
 ## Files
 
@@ -77,4 +98,5 @@ make test              # the whole sign-off, as CI runs it
 | benches/ | the macro's testbenches, plain ngspice decks run by signoff |
 | benches/blocks/ | block-level decks with ideal test fixtures, run by hand |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/cases/ | the planted faults and the configuration of the crossings |
 | doc/ | design review, design failures and attempts at missed limits |
