@@ -22,12 +22,12 @@ RAJO is a fully differential amplifier hard macro for IHP SG13G2. It is the loop
 
 ## Design
 
-| Block | Contents | Current at tt (block testbench) |
+| Block | Contents | Current at tt, schematic (block deck) |
 |---|---|---|
-| rajo_bias | weak-inversion beta multiplier over a 45 kOhm rppd with a start-up latch that switches itself off, cascoded reference legs for vbp, vbt, vbpc, vbn and vbnc, the rppd divider for vcm, the pd inverter and the power-down switches | 28.5 uA |
-| rajo_ota1 | PMOS input pair (56u/0.7u) in its own well, a tail of six unit devices with five of them on the tailwell n-well, NMOS folding sinks of 128 um2 and cascoded PMOS top sources of 64 um2 | 38.5 uA |
-| rajo_ota2 | NMOS common source with a PMOS load of 50 uA per side, and a 1.1 pF cap_cmim in series with a 3.7 kOhm rppd from the output to o1 | 101 uA |
-| rajo_cmfb | for each output a sense PMOS with its well on the output against a reference PMOS with its well at vcm, each pair with its own 7.5 uA tail and 10 kOhm source resistors, the sense current against a mirror of the reference current into a 58 kOhm rppd load from vdd, a replica of the first stage's balance that sets the resting drop, a clamp on the drop, and a wake-up detector with hysteresis and no latch | 42 uA |
+| rajo_bias | weak-inversion beta multiplier over a 45 kOhm rppd with a start-up latch that switches itself off, cascoded reference legs for vbp, vbt, vbpc, vbn and vbnc, the rppd divider for vcm, the pd inverter and the power-down switches | 28.5 uA (bias_op) |
+| rajo_ota1 | PMOS input pair (56u/0.7u) in its own well, a tail of six unit devices with five of them on the tailwell n-well, NMOS folding sinks of 128 um2 and cascoded PMOS top sources of 64 um2 | 38.5 uA (ota_op) |
+| rajo_ota2 | NMOS common source with a PMOS load of 50 uA per side, and a 1.1 pF cap_cmim in series with a 3.7 kOhm rppd from the output to o1 | 101 uA (ota_op) |
+| rajo_cmfb | for each output a sense PMOS with its well on the output against a reference PMOS with its well at vcm, each pair with its own 7.5 uA tail and 10 kOhm source resistors, the sense current against a mirror of the reference current into a 58 kOhm rppd load from vdd, a replica of the first stage's balance that sets the resting drop, a clamp on the drop, and a wake-up detector with hysteresis and no latch | 42 uA (cmfb_dc) |
 
 The first stage balances only at one tailwell drop, which follows absolute temperature (136 mV at tt, 121 mV at ss, 155 mV at ff). The CMFB takes its resting drop from a replica of that balance, so its error at rest stays within 4.5 mV of drop at the three corners, and its gain of 0.7 from output common mode to drop corrects the rest. While either output is below about 0.25 V the CMFB pairs are off, tailwell is at vdd and the first stage lifts the outputs. Sense and reference devices, cascodes and clamp are described beside each device in the schematics.
 
@@ -59,7 +59,7 @@ The operating points of the closed-loop testbenches are found by ngspice's trans
 
 ## Crossings
 
-`make crossings` runs every testbench at six corners that the specification's ranges allow beyond the three of sign-off (configuration tests/cases/crossings.toml, outside CI). At ff at -20 C and 1.08 V, at ss at -20 C and 1.32 V, and at ff at 85 C and 1.32 V with wcs passives every row is met. Three crossings miss rows, and they stand in signoff/pending.
+`make crossings` runs every testbench on the schematics at six corners that the specification's ranges allow beyond the three of sign-off (configuration tests/cases/crossings.toml, outside CI). The figures below are from that run. At ff at -20 C and 1.08 V, at ss at -20 C and 1.32 V, and at ff at 85 C and 1.32 V with wcs passives every row is met. Three crossings miss rows, and they stand in signoff/pending.
 
 | Crossing | Failure | Cause |
 |---|---|---|
