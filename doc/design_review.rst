@@ -60,7 +60,7 @@ Second review
      - Covered by
    * - A tailwell drop bounded by full steering to 280 mV leaves a resting drop near 56 mV with k = 4, and with degenerated sensing the gain to tailwell falls near 0.16, so 0.13 uA of mismatch uses up 40 mV and the common-mode bandwidth falls near 0.3 MHz.
      - high
-     - The resting drop now comes from a replica of the first stage's balance inside the CMFB, so it follows the needed drop at every corner (within 4.5 mV on the block). Each output has its own sense pair against a reference at vcm with its own tail, which cancels the even swing term without heavy degeneration and gives a gain of 0.7 with no mirror ratio to match. A clamp referenced to tailwell limits the drop to about 1.8 times its resting value.
+     - The resting drop now comes from a replica of the first stage's balance inside the CMFB, so it follows the needed drop at every corner (within 4.5 mV in the schematic block deck cmfb_rest). Each output has its own sense pair against a reference at vcm with its own tail, which cancels the even swing term without heavy degeneration and gives a gain of 0.7 with no mirror ratio to match. A clamp referenced to tailwell limits the drop to about 1.8 times its resting value.
      - output_cm_mismatch, wake_up, cmfb_phase_margin
    * - A latched CMFB enable stays on when an overdrive takes one output to vss, and that sense well is forward biased by about 0.4 V.
      - high

@@ -7,3 +7,5 @@ The comparator output is now taken from the threshold side, so it can only go hi
 A long, narrow PMOS pull-up with its gate on the comparator output was tried as an unbiased default. It was removed because its gate capacitance (about 260 fF) coupled the comparator output up with the supply and held it there for several microseconds.
 
 One case is still open. On the 100 us supply ramp at ff and 85 C the node is pulled low by leakage before the bias starts, and the tail carries up to 0.2 uA for a few microseconds near 0.5 V of supply. The well forward bias stays at 127 mV in that case.
+
+Every figure in this note is from the schematic netlists, simulated with the cmfb decks of benches/blocks (make block) or with the macro testbenches through signoff sim at the named corner.

@@ -22,3 +22,5 @@ The recovery drop is found by cmfb_recover, which sweeps a forced tailwell down 
 ## Status
 
 This failure is open. A clamp proportional to the resting drop needs at least 1.78 times the resting drop at ss with bcs resistors (recovery plus 20 mV), but it must stay below about 1.43 times the resting drop at ss with 85 C once the resting drop follows the first stage there (see rajo_cmfb-top-source-replica), because the drop overshoots the steady clamp by up to 40 mV when one output is overdriven. A clamp that tracks the recovery drop, such as one set by a second tail replica held at the source-drain voltage of the rail state, or a not-ready state that keeps part of the resting drop so that the outputs do not reach the rail, would remove the need for the window.
+
+Every figure in this note is from the schematic netlists, simulated with the cmfb decks of benches/blocks (make block) or with the macro testbenches through signoff sim at the named corner.

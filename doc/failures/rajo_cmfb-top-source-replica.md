@@ -20,3 +20,5 @@ The unit currents are those of the bias_op deck at 0.3 V, and the drops are thos
 A complete replica was simulated: the five tailwell units and the vdd unit, eight unit A copies at vbp with a cascode whose gate comes from a unit A diode over 108 kOhm, and sixteen NMOS units under a copy of both folding cascodes. It follows the needed drop within 0.5 mV to 2.8 mV at 1.08 V (ss and ff at 85 C, ss at -20 C with either resistor corner) and within 2.2 mV at tt, and the swing testbench then gives 22.5 mV and 13.8 mV at the two hot low-supply crossings. It was not kept, for three reasons. At ff with 1.32 V the copy is 9.6 mV high, because the local cascode gate cg sits 17 mV above vbnc and the cascode copy has 0.36 V more drain voltage than the first-stage cascode. The resting drop of 183 mV and 186 mV raises the clamp, which is 1.65 to 1.8 times the resting drop, above the 300 mV well limit. On a 1 us supply ramp the sink copies conduct before the top copies, because the vbp leg starts last, so the replica well rw reached 365 mV of forward bias and tailwell 401 mV.
 
 A mend in rajo_bias that gives the vbp leg's NMOS sink enough headroom at 1.08 V would remove the cause for every block that uses vbp, and the present replica would then need no change. Otherwise the replica needs the top copies together with a limit on the rest current during start-up and a clamp that does not grow with the resting drop (see the recovery window in rajo_cmfb-recovery-window).
+
+Every figure in this note is from the schematic netlists, simulated with the cmfb decks of benches/blocks (make block) or with the macro testbenches through signoff sim at the named corner.

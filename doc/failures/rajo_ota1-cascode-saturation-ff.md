@@ -9,3 +9,5 @@ The first-stage output level is set by the gate voltage of the second stage, whi
 ## Fix
 
 The cascodes were widened to w=8u l=1u ng=2, which lowers their saturation voltage, and the second-stage devices were narrowed to w=3.5u l=0.3u, which raises o1 to 392 mV at ff. The cascode margin is now +14 mV at ff and +21 mV at ff with a 1.08 V supply, and the gain at ff is 74.7 dB. The second-stage transconductance fell from 522 uS to 496 uS at tt, and the phase margin stayed above 69 deg. Note that vbnc must be made for the new cascode density (W/L = 8 at 10 uA, which is W/L = 2 per 2.5 uA at L = 1 um). The margin at ff remains thin and is printed by the ota_op testbench (ota1_xm7_margin_mv).
+
+Every figure in this note is from the schematic netlists, simulated with the block decks ota_op and ota_openloop of benches/blocks (make block), whose bias lines and common-mode loop are ideal test fixtures.

@@ -9,3 +9,5 @@ The folding sinks run at a drain voltage of 0.22 V, below the gate voltage of th
 ## Fix
 
 The tail is now six unit B devices, five on tailwell (five sixths of the width) and one at vdd. With tailwell at vdd it carries 15.0 uA at tt, and the balance of 19.2 uA is reached with tailwell 115 mV below vdd. The balance drop stays between 86 mV and 142 mV over the corners and crossings that were run. The tail current with tailwell at vdd and the balance drop are printed by the ota_op testbench (tail_vdd_ua, tail_ua, tailwell_drop_mv).
+
+Every figure in this note is from the schematic netlists, simulated with the block decks ota_op and ota_openloop of benches/blocks (make block), whose bias lines and common-mode loop are ideal test fixtures.
