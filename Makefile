@@ -52,7 +52,7 @@ crossings: netlists
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlists
-	@status=0; $(MAKE) rules-test || status=1; $(MAKE) rules || status=1; \
+	@status=0; $(MAKE) rules-test || status=1; $(MAKE) measure-test || status=1; $(MAKE) rules || status=1; \
 	  for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)

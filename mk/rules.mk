@@ -1,6 +1,6 @@
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
-VENV_PACKAGES := pytest==8.4.2 klayout==0.30.12
+VENV_PACKAGES := pytest==8.4.2 klayout==0.30.12 numpy==2.4.6 matplotlib==3.10.9
 
 .PHONY: venv rules rules-test
 
