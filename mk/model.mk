@@ -20,5 +20,5 @@ agree: netlists pex model venv
 
 # the long sweep, recorded in doc/thd.md with its failures
 thd: netlists pex model venv
-	-RAJO_THD_FREQS=$(THD_FREQS) signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/thd
+	-RAJO_THD_FREQS=$(THD_FREQS) RAJO_THD_TRANSISTORS=1 signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/thd
 	$(VENV_PYTHON) -m rajo.agree --thd doc/thd.md build/thd $(subst $(comma), ,$(MODEL_CORNERS))

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -124,6 +125,7 @@ def fit_corner(folder, header, netlist, vdd):
 
     step = run(folder, "step", "step.sp", dut)
     figures["settle_ns"] = settle_ns(step)
+    shutil.copyfile(folder/"step"/"step.raw", folder/"step_transistor.raw")
 
     checks = {"a0_static": static["a0_static"], "sr_down": rates["sr_down"], "sr_up": rates["sr_up"],
               "fu_cm": loop["fu_cm"]}
@@ -137,21 +139,24 @@ def input_capacitance(plot):
     return (fit.fit_input_capacitance(f, yp) + fit.fit_input_capacitance(f, yn))/2
 
 
+def thd_run(folder, name, dut, freq):
+    tokens = {"$FREQ": spice_number(freq), "$TSTEP": spice_number(1/(freq*4000)),
+              "$TSTOP": spice_number(THD_PERIODS/freq)}
+    plot = run(folder, name, "thd.sp", dut, tokens)
+    return measure.thd(plot.scale.real, differential(plot), freq, periods=2)
+
+
 def model_figures(folder, header, params, thd_freqs):
     dut = model_dut(header, params)
     _, _, small = open_loop(run(folder, "model_ac", "ac.sp", dut))
     figures = {"model_" + key: value for key, value in small.items()}
     figures["model_settle_ns"] = settle_ns(run(folder, "model_step", "step.sp", dut))
+    shutil.copyfile(folder/"model_step"/"step.raw", folder/"step_model.raw")
 
     loop = run(folder, "model_loop", "loop.sp", dut)
     figures["model_loop_pm_deg"] = measure.crossover(loop.scale.real, loop["loop"])[1]
 
-    thd = {}
-    for freq in thd_freqs:
-        tokens = {"$FREQ": spice_number(freq), "$TSTEP": spice_number(1/(freq*4000)),
-                  "$TSTOP": spice_number(THD_PERIODS/freq)}
-        plot = run(folder, f"model_thd_{freq:g}", "thd.sp", dut, tokens)
-        thd[freq] = measure.thd(plot.scale.real, differential(plot), freq, periods=2)
+    thd = {freq: thd_run(folder, f"model_thd_{freq:g}", dut, freq) for freq in thd_freqs}
     return figures, thd
 
 
@@ -169,6 +174,11 @@ def main():
     figures.update(model)
     figures["settle_error_pct"] = 100*abs(figures["model_settle_ns"] - figures["settle_ns"])/figures["settle_ns"]
     figures["thd_db"] = thd[10e3]
+
+    # the long sweep checks the model on the transistors at 10 kHz, a minute a corner
+    if os.environ.get("RAJO_THD_TRANSISTORS"):
+        figures["thd_transistors_db"] = thd_run(folder, "thd", transistor_dut(header, netlist), 10e3)
+        print(f"thd_transistors_db = {figures['thd_transistors_db']:.6g}")
 
     record = dict(figures)
     record["params"] = params
