@@ -27,5 +27,10 @@ noise v(outp,outn) vt dec 20 20 20k
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* density for the datasheet, over a wider band than the row
+noise v(outp,outn) vt dec 20 10 100k
+setplot noise3
+write noise.raw inoise_spectrum
 .endc
 .end

@@ -14,6 +14,7 @@ xnet srcp srcn inp inn outp outn 0 gain2
 set num_threads=1
 * the loop stays closed; the gain is taken between the macro's own pins, as loaded by the network
 ac dec 40 1 3g
+write openloop.raw v(outp) v(outn) v(inp) v(inn)
 let a = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adb = db(a)
 let aph = 180/pi*cph(a)

@@ -22,6 +22,7 @@ izn 0 outn dc 0 ac 0
 set num_threads=1
 option method=gear reltol=1e-4
 tran 0.1n 2.5u 0 0.5n
+write step.raw v(outp) v(outn) v(srcp)
 let vod = v(outp)-v(outn)
 meas tran vod_before avg vod from=1.2u to=1.5u
 meas tran vod_final avg vod from=2.3u to=2.5u

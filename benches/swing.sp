@@ -21,6 +21,7 @@ xnet srcp srcn inp inn outp outn 0 gain2
 set num_threads=1
 option method=gear reltol=1e-4
 tran 1n 44u 0 5n
+write swing.raw v(outp) v(outn) v(srcp) v(srcn)
 let vod = v(outp)-v(outn)
 let cmout = (v(outp)+v(outn))/2 - vsupply/2
 let cmerr = abs(cmout)

@@ -17,6 +17,7 @@ xnet srcp srcn inp inn outp outn 0 gain2
 set num_threads=1
 option method=gear reltol=1e-4
 tran 0.2n 6u 0 1n
+write wake.raw v(outp) v(outn) v(pd)
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2
 meas tran vod_final avg vod from=5.5u to=6u

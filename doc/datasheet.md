@@ -1,0 +1,154 @@
+# RAJO fully differential amplifier
+
+RAJO is a fully differential amplifier hard macro for IHP SG13G2, built as the loop-filter amplifier of a hearing-aid audio codec. It runs from one analog rail of 1.08 V to 1.32 V (1.2 V nominal) between -20 C and 85 C. The first stage is a folded cascode with a PMOS input pair. It drives a common-source second stage, which is compensated on each side by a Miller capacitor in series with a nulling resistor. A body-driven continuous-time CMFB holds the output common mode at half the supply. Its PMOS sense devices carry the outputs on their n-wells and matched reference devices carry vdd/2 on theirs, and the current of the reference side sets the voltage of the n-well under the first stage's PMOS tail. A self-biased constant-gm generator feeds every block, and one power-down input pulls every internal node to a rail.
+
+The macro has no trim and no digital control besides power-down. It is used in a closed loop, and it was verified in the gain of -2 network described under Application.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | analog supply, 1.08 V to 1.32 V |
+| vss | supply | ground |
+| inp | input | non-inverting input, outp rises with inp |
+| inn | input | inverting input |
+| outp | output | non-inverting output |
+| outn | output | inverting output |
+| pd | input | power-down, active high, CMOS levels of vdd |
+
+The subcircuit is `rajo vdd vss inp inn outp outn pd` (spice/rajo.spice). pd has no internal pull and must always be driven.
+
+## Block diagram
+
+```
+            vdd
+             |
+ pd ---> [rajo_bias] --vbp vbt vbpc vbn vbnc vcm pdb--+----------------+
+             |                                        |                |
+ inp --->[rajo_ota1]--o1p o1n-->[rajo_ota2]--+-----> outp              |
+ inn --->  tail well ^                       +-----> outn              |
+                     |                                |  |             |
+                     +------ tailwell ------- [rajo_cmfb] <-- vcm -----+
+```
+
+| Block | Function |
+|---|---|
+| rajo_bias | weak-inversion beta multiplier over a 45 kOhm rppd with a self-disabling start-up latch, the bias voltages of every block, the vcm divider at vdd/2, the pd inverter, and a power-down switch on every stack and midpoint |
+| rajo_ota1 | PMOS input pair in its own well, a tail of six unit devices with five on the tailwell n-well, NMOS folding sinks and PMOS cascoded top sources |
+| rajo_ota2 | NMOS common source with a PMOS load on each side, a 1.1 pF cap_cmim in series with a 6.9 kOhm rppd from each output to o1, and a rail release that feeds o1 from vbt while both outputs are high |
+| rajo_cmfb | for each output a sense PMOS with its well on the output against a reference PMOS with its well at vcm, a mirror into a resistor load that sets the tailwell drop, a replica of the first stage's balance that sets the resting drop, a clamp on the drop, and low-output detectors |
+
+The first stage balances at one tailwell drop, which follows absolute temperature. The CMFB takes its resting drop from a replica of that balance and corrects the remaining common-mode error with a gain of about 0.7 from output common mode to drop. While either output is below about 0.2 V its sense pair is starved, the clamp gate is pulled to vdd, and tailwell goes to vdd, so the first stage lifts both outputs. While both outputs are high the second stage's rail release pulls them down, whatever drop the CMFB gives.
+
+## Application
+
+### Supply
+
+vdd is the only supply. Every bias current is derived from the internal beta multiplier, and no external reference or bias current is needed. Supply ramps of 1 us and 100 us with pd low were simulated, and in both the bias generator starts by itself (row `bias_startup`).
+
+### Output common mode
+
+The output common mode is regulated to vcm, which an rppd divider in rajo_bias sets to vdd/2. vcm is not a pin, and the outputs follow half of the supply. The stage that follows RAJO must accept a common mode of vdd/2 within the limit of row `output_cm`.
+
+### Network and load
+
+Every row of the specification was simulated in the following application, which is benches/lib/gain2.spice:
+
+| Element | Value |
+|---|---|
+| source resistance, each side | 1 kOhm |
+| input resistor, each side | 50 kOhm rppd (w = 1 um, l = 193.19 um) |
+| feedback resistor, each side | 100 kOhm rppd (w = 1 um, l = 386.65 um) |
+| load, each output to vss | 1 pF cap_cmim (25.8 um by 25.8 um) |
+| source common mode | 0.3 V, which puts the inputs near 0.4 V |
+| full scale | 800 mVpp differential output |
+
+The input pair is PMOS, so the input common mode must stay low. With sources at 0.3 V and the outputs at vdd/2, the network holds the inputs near 0.4 V. Other networks, larger loads or another source common mode were not simulated. A network with higher resistance puts the pole of the input pair's gate capacitance lower and takes phase margin from the gain of -2 loop (row `loop_phase_margin`).
+
+### Power-down and wake-up
+
+While pd is high, every stack and midpoint of the bias generator is switched to a rail, the vcm divider is off, and both outputs are pulled to vss by the second stage. The supply current is then leakage (rows `power_down_current` and `power_down_current_27c`). The inputs may stay driven during power-down, as they are in the testbenches.
+
+When pd falls, the macro wakes up in the following sequence:
+
+1. The pd inverter raises pdb and the start-up latch kicks the beta multiplier, then switches itself off.
+2. The bias voltages come up and the first and second stages start with both outputs at vss.
+3. While an output is below the detector trip of about 0.2 V, the CMFB clamp holds tailwell at vdd and the first stage lifts both outputs.
+4. Once both outputs are high the rail release pulls them down, and the CMFB takes over the common mode.
+
+Wake-up is specified from the release of pd until the differential output is within 1 mV and the common mode within 10 mV of their final values (row `wake_up`, bias start-up included). The testbench drives pd through 1 kOhm with a 1 ns edge and holds an input for 200 mV of differential output.
+
+## Electrical characteristics
+
+The tables below are written by tools/datasheet.py from the runs of `make datasheet`. Each row of the specification is given at each corner at which the sign-off judges it, in three views:
+
+| View | Netlists | Run |
+|---|---|---|
+| Model | the Verilog-A model fitted at the corner by the model testbench (model.json of its run) | the extracted run |
+| Schematic | all four blocks from their xschem schematics | `signoff sim signoff/rajo.toml BENCHES model --corner tt,ss,ff,ss_hot,ff_hot_low --samples 0 --schematic --out build/datasheet/schematic` |
+| Extracted | rajo_ota1 and rajo_cmfb from their extracted layouts with n-well capacitance (`make pex`), rajo_bias and rajo_ota2 from their schematics | `signoff sim signoff/rajo.toml BENCHES model --corner tt,ss,ff,ss_hot,ff_hot_low --samples 0 --out build/datasheet/extracted` |
+
+BENCHES is the Makefile's list of testbenches (openloop cmloop step idle noise wake pdcur swing startup). The crossings run is `signoff sim tests/cases/crossings.toml BENCHES --corner ff_cold_low,ss_cold_high,ss_bcs,ff_wcs,ss_hot_typ --samples 0 --out build/datasheet/crossings`, and the mismatch run is `signoff sim signoff/rajo.toml idle swing --corner tt --out build/datasheet/mismatch`, which draws the 30 samples of each mismatch row with the sign-off's fixed seeds. Both use the extracted view. Every testbench uses the network and load of Application, with pd low unless it tests power-down.
+
+<!-- results begin -->
+The results are written here by tools/datasheet.py when `make datasheet` runs.
+<!-- results end -->
+
+## Typical curves
+
+Every curve is drawn by tools/plots.py from the waveforms that the testbenches write in the extracted run of `make datasheet` (`signoff sim signoff/rajo.toml BENCHES model --corner tt,ss,ff,ss_hot,ff_hot_low --samples 0 --out build/datasheet/extracted`). The view is rajo_ota1 and rajo_cmfb extracted, with rajo_bias and rajo_ota2 from their schematics, unless a caption names the model.
+
+![Open-loop gain and phase](figures/openloop.png)
+
+*Figure 1. Open-loop differential gain (outp - outn)/(inp - inn) between the macro's pins inside the closed gain of -2 network, 1 pF per side. Extracted view, openloop testbench at tt, ss and ff of the extracted run of make datasheet.*
+
+![400 mV step](figures/step.png)
+
+*Figure 2. Differential output for a 400 mV output step in the gain of -2, and its distance from the final value with the 0.1% band. The solid trace is the extracted view (step testbench at tt of the extracted run of make datasheet). The dashed trace is the Verilog-A model fitted at tt (step_model.raw of the model testbench at tt in the same run), aligned in time on that testbench's own transistor step at its midpoint.*
+
+![Output common mode over the full swing](figures/swing.png)
+
+*Figure 3. Output common mode from vdd/2 against differential output during the slow full-swing ramp (10 us from -400 mV to +400 mV), with the limit of row `output_cm`. Extracted view, swing testbench at tt, ss and ff of the extracted run of make datasheet.*
+
+![Input-referred noise density](figures/noise.png)
+
+*Figure 4. Input-referred noise density of the macro alone (noiseless network) from 10 Hz to 100 kHz, with the 20 Hz to 20 kHz band of row `noise` shaded. Extracted view, noise testbench at tt, ss and ff of the extracted run of make datasheet.*
+
+![Wake-up from power-down](figures/wake.png)
+
+*Figure 5. pd and both outputs after the release of pd with an input held for 200 mV of differential output, with the limit of row `wake_up`. Extracted view, wake testbench at tt and ss of the extracted run of make datasheet.*
+
+## Layout
+
+rajo_ota1 and rajo_cmfb are drawn by the Magic scripts in layout/ and built by `make layout`. rajo_bias and rajo_ota2 are not drawn yet, and every result above uses their schematics. The input pair, the folding sinks and the top sources of the first stage are common-centroid arrays with dummies at their ends, as are the sense and reference devices and the mirror of the CMFB. The tail devices on tailwell sit in an n-well with its own tap, the input pair in a well at its common source, and every well that carries a signal has a guard ring. Every port and inner net is labelled in the top cell. The area of each drawn block is given in the Area table above.
+
+![rajo_ota1 layout](rajo_ota1_layout.png)
+
+*Figure 6. rajo_ota1 layout, drawn by `make layout-png` from build/layout/rajo_ota1.gds.*
+
+![rajo_cmfb layout](rajo_cmfb_layout.png)
+
+*Figure 7. rajo_cmfb layout, drawn by `make layout-png` from build/layout/rajo_cmfb.gds.*
+
+## Schematics
+
+The schematics of the four blocks are exported from xschem. The reason for each device size is written beside the device.
+
+| Block | Schematic |
+|---|---|
+| rajo_bias | [schematics/rajo_bias.png](schematics/rajo_bias.png) |
+| rajo_ota1 | [schematics/rajo_ota1.png](schematics/rajo_ota1.png) |
+| rajo_ota2 | [schematics/rajo_ota2.png](schematics/rajo_ota2.png) |
+| rajo_cmfb | [schematics/rajo_cmfb.png](schematics/rajo_cmfb.png) |
+
+## Behavioural model
+
+The Verilog-A model of RAJO and its fit to the transistor views will be described in this section.
+
+## Limits of use
+
+**Outputs forced from outside.** An output pulled to vss from outside faster than about 50 ns forward biases its CMFB sense well by more than 0.3 V for up to 45 ns, until the low detector starves the sense pair. With a 100 Ohm switch and a 1 ns edge the forward bias reached 0.361 V at tt, 0.410 V at ss and 0.308 V at ff, on the schematic. A switch that resets or shorts the outputs from outside, such as the reset of an integrator, must therefore take longer than about 50 ns to pull an output down, or limit its current. An overdrive through the inputs stays within the limit of row `well_forward_bias`, which the swing testbench checks with overdrives both ways. No testbench forces an output.
+
+**Held one-sided overdrive.** While an input overdrive is held that leaves the low output near the detector trip, the detector, its output bothb and the CMFB clamp switch on and off in a limit cycle with a period of about 0.15 us at tt (0.12 us at ff), and the tailwell drop swings between 0 and 200 mV. The specification sets no requirement during an overdrive, and the output common mode is not regulated then. The tailwell drop stays below the 0.3 V limit on forward bias, and after the overdrive the macro recovers within the limits of rows `output_cm` and `wake_up`.
+
+**Conditions not simulated.** The macro was verified only in the network and load of Application, within the supply and temperature range above, and without a trim. Output common-mode error under mismatch is given before any trim.
