@@ -190,7 +190,7 @@ def main_table(specs, extracted, schematic, extracted_run):
 def crossing_table(specs, crossings, names):
     lines = []
     for spec in specs:
-        if "samples" in spec or "corners" in spec or spec["figure"].startswith("model."):
+        if "samples" in spec or "corners" in spec:
             continue
         columns = [at_corner(crossings, spec, name) for name in names]
         for k, (where, _) in enumerate(columns[0]):
@@ -228,6 +228,41 @@ def mismatch_table(specs, mismatch):
         lines.append([parameter(spec), statistic, limit_text(spec), spec.get("unit", ""),
                       cell(spec, value)])
     return table(["Parameter", "Statistic", "Limit", "Unit", "Extracted"], lines)
+
+
+# parameters of the fitted model, in the units that the table prints
+MODEL_PARAMETERS = [
+    ("a0", "DC gain", 1, "{:.0f}"),
+    ("fp1", "dominant pole (kHz)", 1e-3, "{:.2f}"),
+    ("fp2", "second pole (MHz)", 1e-6, "{:.1f}"),
+    ("fz", "nulling zero (MHz)", 1e-6, "{:.1f}"),
+    ("sr", "differential slew rate (V/us)", 1e-6, "{:.1f}"),
+    ("c3", "c3 (uV/V3)", 1e6, "{:.2f}"),
+    ("c5", "c5 (uV/V5)", 1e6, "{:.2f}"),
+    ("acm", "common-mode loop gain", 1, "{:.1f}"),
+    ("fcm", "common-mode loop pole (kHz)", 1e-3, "{:.1f}"),
+    ("cm0", "common-mode offset (mV)", 1e3, "{:.2f}"),
+    ("cm2", "common-mode shift (mV/V2)", 1e3, "{:.1f}"),
+    ("cin", "input capacitance (fF)", 1e15, "{:.0f}"),
+    ("idd", "supply current (uA)", 1e6, "{:.1f}"),
+    ("ipd", "power-down current (nA)", 1e9, "{:.1f}"),
+]
+
+
+def model_table(run):
+    params = {}
+    for corner in CORNERS:
+        path = run / "spec/model" / corner / "model.json"
+        if not path.is_file():
+            raise DatasheetError(f"missing {path}: the model bench did not run at {corner}")
+        params[corner] = json.loads(path.read_text())["params"]
+    lines = []
+    for key, title, scale, form in MODEL_PARAMETERS:
+        missing = [corner for corner in CORNERS if key not in params[corner]]
+        if missing:
+            raise DatasheetError(f"model.json at {missing[0]} has no parameter {key}")
+        lines.append([f"{title} (`{key}`)"] + [form.format(params[c][key]*scale) for c in CORNERS])
+    return table(["Parameter"] + CORNERS, lines)
 
 
 def area_table():
@@ -289,6 +324,9 @@ def results(runs):
         "### Mismatch",
         "Extracted view at tt, with the sign-off's fixed draw of samples.",
         mismatch_table(specs, mismatch),
+        "### Model parameters",
+        "Fitted by the model bench at each corner of the extracted run from that corner's block runs.",
+        model_table(runs / "extracted"),
         "### Area",
         "Bounding box of each drawn block's top cell, as built by make layout. Area is reported"
         " and not judged.",

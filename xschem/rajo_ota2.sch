@@ -23,7 +23,7 @@ T {same as M12} 2150 220 0 1 0.2 0.2 {}
 T {twenty unit B, 50 uA, low
 saturation voltage for swing} 700 90 0 0 0.2 0.2 {}
 T {same as M3} 1700 90 0 1 0.2 0.2 {}
-T {6.9 kohm, the left-half-plane zero
+T {6.8 kohm, the left-half-plane zero
 offsets the input pole of the
 feedback network} 390 290 0 0 0.2 0.2 {}
 T {same as R1} 2010 290 0 1 0.2 0.2 {}

@@ -143,7 +143,58 @@ The schematics of the four blocks are exported from xschem. The reason for each 
 
 ## Behavioural model
 
-The Verilog-A model of RAJO and its fit to the transistor views will be described in this section.
+model/rajo.va holds the module `rajo_va` with the macro's pins (vdd, vss, inp, inn, outp, outn, pd). `make model` compiles it with OpenVAF into build/model/rajo.osdi, which ngspice loads with `osdi` (signoff/rajo.toml lists it for every testbench). An instance replaces the transistor macro as follows.
+
+```
+.model rajo_fit rajo_va a0=7863 fp1=3590 fp2=25.1e6 fz=19.7e6 sr=16.9e6 cin=0.255p ...
+.subckt rajo vdd vss inp inn outp outn pd
+nmodel vdd vss inp inn outp outn pd rajo_fit
+.ends
+```
+
+### Equations
+
+The model has three internal states: the first-stage output x, the differential output y after the second pole and the zero, and the output common mode c. With vid = v(inp) - v(inn) - vos, wu = 2 pi a0 fp1 and vsat = sr/wu,
+
+| Part | Equation |
+|---|---|
+| first stage, slew limited | dx/dt = wu (vsat tanh(vid/vsat) - h(x)) |
+| gain against swing | h(x) = x/a0 + c2 x^2 + c3 x^3 + c4 x^4 + c5 x^5, continued by its tangent beyond vodmax |
+| second pole and nulling zero | y + (dy/dt)/(2 pi fp2) = x + (dx/dt)/(2 pi fz) |
+| common-mode loop | c + (dc/dt)/(2 pi fcm (1 + acm)) = vdd/2 + cm0 + cm2 y^2 |
+| outputs | outp = c + y/2 and outn = c - y/2, each through rout |
+| inputs | cin from each input to vss |
+| supply | idd while active and ipd in power-down |
+
+h(x) is the input that holds the output at x, so the small-signal gain at a differential output y is 1/h'(y). A negative fz is a zero in the right half plane. Power-down is a continuous switch, on = 1/(1 + exp((v(pd) - vdd/2)/vpdw)), which scales every drive term, pulls x, c and both outputs to vss, and switches the supply current from idd to ipd. The model has no cross, timer, transition or delay, because OpenVAF models are continuous-time only.
+
+### Fit
+
+The model bench (`model` in signoff/rajo.toml, rajo/modelbench.py with its decks in benches/model) takes every parameter from block runs that it makes itself at the corner that the sign-off gives it, through that corner's models and netlists. It shares nothing with the other testbenches and keeps no result between runs.
+
+| Parameters | Block run | Fit |
+|---|---|---|
+| a0, fp1 | open-loop AC in the gain of -2 network, 1 pF per side | gain below 10 Hz, and its -3 dB point |
+| fp2, fz | the same | least squares on the complex response from 1/20 to 1/2 of the unity-gain frequency |
+| cin | the same, with the current into each input | imaginary part of the input admittance from 1 MHz to 10 MHz |
+| vos, c2 to c5 | DC sweep of the gain of -2 over a differential output of +-0.45 V | polynomial of the input between the pins against the output |
+| cm0, cm2 | the same | quadratic of the output common mode against the output |
+| idd | the same, at zero output | |
+| sr | an overdrive each way from 200 mV of output, towards 1 V beyond the rails | slope between +100 mV and -100 mV, the mean of both edges |
+| acm, fcm | CMFB loop by double injection at tailwell | loop gain at 100 Hz, and the pole of a one-pole loop with the same crossover |
+| ipd | 2 us with pd high | supply current at the end |
+
+The second pole and the zero are fitted where the gain of -2 loop crosses unity (near a quarter of the unity-gain frequency), because the settling depends on that band. The transistors have further poles above 40 MHz, which the model leaves out. The fitted pair therefore matches the loop gain there within about 0.1 dB and 0.5 deg, while the model's open-loop unity-gain frequency reads 15% to 20% low and its phase margin a few degrees high.
+
+The bench then runs the model in the same testbenches: the open-loop AC, the 400 mV step, the gain of -2 loop by double injection, and 800 mVpp at 10 kHz for THD. It prints model.settle_error_pct, the distance of the model's 0.1% settling time from that of the transistors at the corner, which row `model_agreement` holds to 15%, and model.thd_db for the stretch row `thd`. The project's own row `model_loop_phase_margin` holds the model's loop phase margin to 55 deg. The fitted parameters of every corner are listed in the Model parameters table above, and each run writes them with its figures to model.json in its folder.
+
+`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x). The transistors agree within 2.1 dB at 10 kHz.
+
+With the nulling resistors shorted (the fault `nulling_resistor_shorted_model` of signoff/rajo.toml), the fitted zero moves from about 20 MHz in the left half plane to about 55 MHz in the right half plane at tt, and the model's loop phase margin falls below 55 deg at every corner.
+
+### Limits of the model
+
+The model holds for the network and load of Application, because its second pole and zero are fitted with that load. It has no noise, no mismatch, no wake-up dynamics of the bias generator and no well forward bias, and its output common mode follows the one-pole loop only. The outputs do not clip at the rails. Beyond vodmax the gain stays at its value at the edge of the fitted swing.
 
 ## Limits of use
 
