@@ -4,14 +4,16 @@
 module rajo_va(vdd, vss, inp, inn, outp, outn, pd);
     inout vdd, vss, inp, inn, outp, outn, pd;
     electrical vdd, vss, inp, inn, outp, outn, pd;
-    electrical first, second, common;
+    electrical first, second, third, common;
 
     // differential gain
     parameter real a0 = 5e3 from (1:inf);
     parameter real fp1 = 5e3 from (0:inf);
     parameter real fp2 = 1e8 from (0:inf);
-    // nulling zero, negative in the right half plane
+    parameter real fp3 = 3e8 from (0:inf);
+    // nulling zero and feed-forward zero, negative in the right half plane
     parameter real fz = 1e8 from (-inf:inf) exclude 0;
+    parameter real fzf = -3e8 from (-inf:inf) exclude 0;
     parameter real sr = 20e6 from (0:inf);
     parameter real vos = 0;
 
@@ -34,7 +36,7 @@ module rajo_va(vdd, vss, inp, inn, outp, outn, pd);
     parameter real ipd = 50e-9 from [0:inf);
     parameter real vpdw = 20e-3 from (0:inf);
 
-    real gs, wu, wp2, wz, wcm, vsat;
+    real gs, wu, wp2, wp3, wz, wzf, wcm, vsat;
     real on, vid, vod, vclip, hold, vcm;
 
     analog begin
@@ -42,7 +44,9 @@ module rajo_va(vdd, vss, inp, inn, outp, outn, pd);
         gs = 1e-3;
         wu = `M_TWO_PI*fp1*a0;
         wp2 = `M_TWO_PI*fp2;
+        wp3 = `M_TWO_PI*fp3;
         wz = `M_TWO_PI*fz;
+        wzf = `M_TWO_PI*fzf;
         wcm = `M_TWO_PI*fcm*(1 + acm);
         vsat = sr/wu;
 
@@ -50,7 +54,7 @@ module rajo_va(vdd, vss, inp, inn, outp, outn, pd);
         on = 1/(1 + exp((V(pd, vss) - V(vdd, vss)/2)/vpdw));
 
         vid = V(inp, inn) - vos;
-        vod = V(second, vss);
+        vod = V(third, vss);
 
         // static characteristic, continued by its tangent beyond the fitted swing
         vclip = min(max(V(first, vss), -vodmax), vodmax);
@@ -60,8 +64,9 @@ module rajo_va(vdd, vss, inp, inn, outp, outn, pd);
         // first stage, a current limited by slew into the compensation
         I(first, vss) <+ gs*(ddt(V(first, vss))/wu - on*(vsat*tanh(vid/vsat) - hold) + (1 - on)*V(first, vss));
 
-        // second pole and nulling zero
+        // second pole with the nulling zero, third pole with the feed-forward zero
         I(second, vss) <+ gs*(V(second, vss) + ddt(V(second, vss))/wp2 - V(first, vss) - ddt(V(first, vss))/wz);
+        I(third, vss) <+ gs*(V(third, vss) + ddt(V(third, vss))/wp3 - V(second, vss) - ddt(V(second, vss))/wzf);
 
         // common mode, settled by a loop of gain acm and pole fcm to half the supply
         vcm = V(vdd, vss)/2 + cm0 + cm2*vod*vod;

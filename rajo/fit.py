@@ -1,10 +1,6 @@
 import numpy as np
 
 
-def interp_log(f, y, at):
-    return float(np.interp(np.log(at), np.log(f), y))
-
-
 def first_crossing(x, y, level):
     """x where y first falls through level, linear in y and log in x"""
     below = np.nonzero(y < level)[0]
@@ -15,17 +11,50 @@ def first_crossing(x, y, level):
     return float(np.exp(np.log(x[k - 1]) + share*(np.log(x[k]) - np.log(x[k - 1]))))
 
 
-def two_pole(f, a0, fp1, fp2, fz):
+def response(f, a0, fp1, fp2, fp3, fz, fzf):
     s = 2j*np.pi*f
-    return a0*(1 + s/(2*np.pi*fz))/((1 + s/(2*np.pi*fp1))*(1 + s/(2*np.pi*fp2)))
+    return (a0*(1 + s/(2*np.pi*fz))*(1 + s/(2*np.pi*fzf))
+            /((1 + s/(2*np.pi*fp1))*(1 + s/(2*np.pi*fp2))*(1 + s/(2*np.pi*fp3))))
 
 
-def fit_open_loop(f, a, low=1/20, high=1/2):
-    """a0, fp1, fp2 and fz of a0 (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)), fz < 0 in the right half plane
+def levenberg_marquardt(residual, x, iterations=400):
+    def cost_of(point):
+        with np.errstate(all="ignore"):
+            r = residual(point)
+        return np.sum(r**2) if np.all(np.isfinite(r)) else np.inf
 
-    a0 and fp1 come from the low-frequency response. The second pole and the zero are fitted
-    between low and high times the unity-gain frequency, where the gain of -2 loop crosses unity,
-    because the poles above the crossover that they leave out would otherwise pull them there.
+    damping = 1e-3
+    cost = cost_of(x)
+    for _ in range(iterations):
+        r = residual(x)
+        jac = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = 1e-6
+            shifted = x.copy()
+            shifted[k] += step
+            with np.errstate(all="ignore"):
+                jac[:, k] = (residual(shifted) - r)/step
+        normal = jac.T@jac
+        if not np.all(np.isfinite(normal)):
+            break
+        delta = np.linalg.lstsq(normal + damping*np.diag(np.diag(normal)), -jac.T@r, rcond=None)[0]
+        trial_cost = cost_of(x + delta)
+        if trial_cost < cost:
+            x, cost = x + delta, trial_cost
+            damping = max(damping/10, 1e-12)
+        else:
+            damping *= 10
+            if damping > 1e10:
+                break
+    return x, cost
+
+
+def fit_open_loop(f, a):
+    """a0 (1 + s/wz)(1 + s/wzf)/((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)), a zero below 0 in the right half plane
+
+    a0 and fp1 come from the low-frequency response, the rest from 1/20 to 3 times the
+    unity-gain frequency. The band below half of it, where the gain of -2 loop crosses
+    unity, weighs three times as much, because the settling follows it.
     """
     f = np.asarray(f, float)
     a = np.asarray(a, complex)
@@ -33,51 +62,32 @@ def fit_open_loop(f, a, low=1/20, high=1/2):
     a0 = float(np.mean(mag[f <= 10]))
     fp1 = first_crossing(f, mag, a0/np.sqrt(2))
     fu = first_crossing(f, mag, 1.0)
-    band = (f > low*fu) & (f < high*fu)
-    if np.count_nonzero(band) < 4:
+    band = (f > fu/20) & (f < 3*fu)
+    if np.count_nonzero(band) < 8:
         raise ValueError("too few points around the crossover")
     s = 2j*np.pi*f[band]
-    rest = a[band]*(1 + s/(2*np.pi*fp1))/a0
+    target = np.log(a[band]*(1 + s/(2*np.pi*fp1))/a0)
+    weight = np.where(f[band] < fu/2, 3.0, 1.0)
 
-    # first guess, linear in 1/wp2 and 1/wz
-    weight = 1/np.abs(rest)
-    lhs = np.column_stack([-s*rest, s])*weight[:, None]
-    rhs = (rest - 1)*weight
-    b, c = np.linalg.lstsq(np.vstack([lhs.real, lhs.imag]), np.concatenate([rhs.real, rhs.imag]),
-                           rcond=None)[0]
-    if b <= 0:
-        raise ValueError("second pole fitted in the right half plane")
+    # in units of the unity-gain frequency: the log of each pole, held between fu/100 and
+    # 1000 fu, and the reciprocal of each zero, so that a zero may change sides
+    w = 2*np.pi*fu
+    normal = s/w
 
-    # then on the log of the response, in log wp2 and 1/wz
-    target = np.log(rest)
+    def poles(x):
+        return np.exp(np.clip(x[:2], np.log(1e-2), np.log(1e3)))
 
     def residual(x):
-        r = np.log((1 + s*x[1])/(1 + s*np.exp(-x[0]))) - target
-        return np.concatenate([r.real, np.angle(np.exp(1j*r.imag))])
+        p2, p3 = poles(x)
+        r = np.log((1 + normal*x[2])*(1 + normal*x[3])/((1 + normal/p2)*(1 + normal/p3))) - target
+        return np.concatenate([weight*r.real, weight*np.angle(np.exp(1j*r.imag))])
 
-    x = np.array([-np.log(b), c])
-    damping = 1e-3
-    cost = np.sum(residual(x)**2)
-    for _ in range(100):
-        r = residual(x)
-        jac = np.empty((r.size, 2))
-        for k, step in enumerate((1e-6, 1e-6*max(abs(x[1]), 1e-15))):
-            shifted = x.copy()
-            shifted[k] += step
-            jac[:, k] = (residual(shifted) - r)/step
-        normal = jac.T@jac
-        delta = np.linalg.solve(normal + damping*np.diag(np.diag(normal)), -jac.T@r)
-        trial_cost = np.sum(residual(x + delta)**2)
-        if trial_cost < cost:
-            x, cost = x + delta, trial_cost
-            damping = max(damping/10, 1e-9)
-        else:
-            damping *= 10
-            if damping > 1e6:
-                break
-    fp2 = float(np.exp(x[0])/(2*np.pi))
-    fz = float(1/(2*np.pi*x[1])) if x[1] != 0 else 1e15
-    return {"a0": a0, "fp1": fp1, "fp2": fp2, "fz": fz}
+    # a zero may start on the wrong side of a local minimum, so both sides are tried
+    starts = [np.array([np.log(2), np.log(5), nulling, feed/8]) for nulling in (1, -1) for feed in (-1, 1)]
+    x = min((levenberg_marquardt(residual, start) for start in starts), key=lambda fit: fit[1])[0]
+    fp2, fp3 = sorted(poles(x)*fu)
+    fz, fzf = sorted((fu/c if c != 0 else 1e15 for c in x[2:]), key=abs)
+    return {"a0": a0, "fp1": fp1, "fp2": float(fp2), "fp3": float(fp3), "fz": float(fz), "fzf": float(fzf)}
 
 
 def fit_input_capacitance(f, y, low=1e6, high=1e7):

@@ -6,25 +6,32 @@ from rajo import fit
 F = np.logspace(0, np.log10(3e9), 1500)
 
 
-@pytest.mark.parametrize("fz", [2.0e7, -5.5e7])
-def test_open_loop_recovers_poles_and_zero(fz):
-    a = fit.two_pole(F, 7.8e3, 3.6e3, 2.5e7, fz)
-    got = fit.fit_open_loop(F, a)
-    assert got["a0"] == pytest.approx(7.8e3, rel=1e-3)
-    assert got["fp1"] == pytest.approx(3.6e3, rel=1e-2)
-    assert got["fp2"] == pytest.approx(2.5e7, rel=1e-2)
-    assert got["fz"] == pytest.approx(fz, rel=1e-2)
+TRUE = {"a0": 7.8e3, "fp1": 3.6e3, "fp2": 7.4e7, "fp3": 1.7e8, "fz": 3.1e7, "fzf": -3.2e8}
+
+
+def test_open_loop_recovers_poles_and_zeros():
+    got = fit.fit_open_loop(F, fit.response(F, **TRUE))
+    for key, value in TRUE.items():
+        assert got[key] == pytest.approx(value, rel=1e-2), key
+
+
+def test_open_loop_right_half_plane_zero():
+    # nulling resistor shorted: the zero of the Miller capacitor moves into the right half plane
+    shorted = dict(TRUE, fp2=6.1e7, fp3=2.6e8, fz=-6.6e7, fzf=-5.6e8)
+    got = fit.fit_open_loop(F, fit.response(F, **shorted))
+    for key, value in shorted.items():
+        assert got[key] == pytest.approx(value, rel=1e-2), key
 
 
 def test_open_loop_fits_near_the_crossover():
-    # a far pole is left out, so the fit must match the response where the loop crosses unity
-    a = fit.two_pole(F, 7.8e3, 3.6e3, 2.5e7, 2.0e7)/(1 + 1j*F/4e8)
+    # a pole that the model leaves out must not spoil the band where the gain of -2 loop crosses unity
+    a = fit.response(F, **TRUE)/(1 + 1j*F/2e9)
     got = fit.fit_open_loop(F, a)
     fu = fit.first_crossing(F, np.abs(a), 1.0)
     band = (F > fu/20) & (F < fu/2)
-    error = np.log(fit.two_pole(F[band], **got)/a[band])
-    assert np.max(np.abs(error.real))*20/np.log(10) < 0.1
-    assert np.max(np.abs(np.degrees(error.imag))) < 0.5
+    error = np.log(fit.response(F[band], **got)/a[band])
+    assert np.max(np.abs(error.real))*20/np.log(10) < 0.05
+    assert np.max(np.abs(np.degrees(error.imag))) < 0.3
     assert got["a0"] == pytest.approx(7.8e3, rel=1e-3)
 
 

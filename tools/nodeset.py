@@ -51,7 +51,8 @@ def main(arguments):
     nets = [n for n in runs[0][1]
             if re.fullmatch(r"v\((xdut\.[\w.]+|outp|outn|inp|inn)\)", n)
             and not re.search(r"\.xr\w*\.dt\)$", n)
-            and not re.match(r"v\(xdut\.(xota1|xcmfb)\.\w+\.", n)]
+            and not re.match(r"v\(xdut\.(xota1|xcmfb)\.\w+\.", n)
+            and in_both_views(n)]
     if len(set(vdd for vdd, _ in runs)) != len(runs):
         raise SystemExit("nodeset: every run folder needs its own supply")
     print("* settled idle levels of rajo " + ("as bare leaves" if flat else "as xdut")
@@ -63,6 +64,18 @@ def main(arguments):
         levels = [point[net] for _, point in runs]
         for name in rename(net, flat):
             print(f".nodeset {name}={{{fit(supplies, levels)}}}")
+
+
+DRAWN = {"xota1": "rajo_ota1", "xcmfb": "rajo_cmfb"}
+
+
+def in_both_views(net):
+    """Inner nets of a drawn block that its schematic names too; extraction names the rest itself."""
+    match = re.fullmatch(r"v\(xdut\.(xota1|xcmfb)\.(\w+)\)", net)
+    if not match:
+        return True
+    with open(os.path.join("build/xschem", DRAWN[match.group(1)] + ".spice")) as netlist:
+        return match.group(2) in netlist.read().lower().split()
 
 
 def rename(net, flat):

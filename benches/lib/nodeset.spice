@@ -54,54 +54,6 @@
 .nodeset v(xdut.xcmfb.n1)={0.37938-0.94977*vdd+0.66424*vdd*vdd}
 .nodeset v(xdut.xcmfb.nb)={1.05467-0.98811*vdd+0.31105*vdd*vdd}
 .nodeset v(xdut.xcmfb.nbs)={-1.78917+3.07839*vdd-1.17670*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_0_4_161_55)={2.32453-3.67419*vdd+1.44938*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_2_1_161_55)={2.28000-3.59522*vdd+1.41511*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_3_8_161_55)={1.70709-2.68331*vdd+1.05308*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n1_3_161_55)={2.13273-3.35359*vdd+1.31658*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n3_161_55)={1.47673-2.30832*vdd+0.90121*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n4_7_161_55)={1.59368-2.47707*vdd+0.96192*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n7_57_1_93)={1.60773-2.54267*vdd+1.00355*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n8_55_1_5)={1.10082-1.08273*vdd+0.37234*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n8_55_1_93)={1.63303-2.58160*vdd+1.01853*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n9_53_1_93)={1.59816-2.52466*vdd+0.99541*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n9_53_18_18)={1.14697-1.17736*vdd+0.43362*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n10_51_1_5)={1.19313-1.27198*vdd+0.49491*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n10_51_1_93)={1.51969-2.39889*vdd+0.94516*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n12_21_1_93)={1.65093-2.60315*vdd+1.02458*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n13_19_1_93)={1.49482-2.35542*vdd+0.92650*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n13_19_20_07)={1.29066-1.47195*vdd+0.62444*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n14_17_1_5)={1.34204-1.57729*vdd+0.69268*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n14_17_1_93)={1.37694-2.16801*vdd+0.85218*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n15_15_1_93)={1.27907-2.01222*vdd+0.79032*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n15_15_20_07)={1.39342-1.68263*vdd+0.76092*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n16_13_1_5)={1.44480-1.78797*vdd+0.82916*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n16_13_1_93)={1.20111-1.88770*vdd+0.74073*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n17_11_1_93)={1.13496-1.78106*vdd+0.69791*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n17_11_20_07)={1.49618-1.89331*vdd+0.89740*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n18_09_1_5)={1.54756-1.99864*vdd+0.96565*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n18_09_1_93)={1.02494-1.60124*vdd+0.62483*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n19_79_1_93)={0.84813-1.23720*vdd+0.45051*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n20_77_1_5)={-0.18464+1.23637*vdd-0.14375*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n20_77_1_93)={0.83872-1.20974*vdd+0.43511*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n21_75_1_93)={0.86881-1.25500*vdd+0.45213*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n21_75_20_18)={-0.14771+1.18909*vdd-0.11500*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n22_73_1_5)={-0.11078+1.14181*vdd-0.08625*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n22_73_1_93)={0.90414-1.31067*vdd+0.47403*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n23_71_1_93)={0.92847-1.35030*vdd+0.49009*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n23_71_20_18)={-0.07385+1.09454*vdd-0.05750*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n24_69_1_5)={-0.03693+1.04727*vdd-0.02875*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n24_69_1_93)={0.88770-1.29223*vdd+0.46949*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n26_39_1_93)={0.69348-0.96920*vdd+0.33624*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n27_37_1_5)={-0.10436+1.08931*vdd-0.08009*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n27_37_1_93)={0.71803-1.00768*vdd+0.35130*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n28_35_1_93)={0.75944-1.07681*vdd+0.37991*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n28_35_21_1)={-0.08349+1.07144*vdd-0.06407*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n29_33_1_5)={-0.06261+1.05358*vdd-0.04805*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n29_33_1_93)={0.80376-1.15129*vdd+0.41090*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n30_31_1_93)={0.83145-1.20148*vdd+0.43303*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n30_31_21_1)={-0.04174+1.03572*vdd-0.03203*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n31_29_1_5)={-0.02087+1.01786*vdd-0.01602*vdd*vdd}
-.nodeset v(xdut.xcmfb.net_n31_29_1_93)={0.75885-1.10429*vdd+0.40107*vdd*vdd}
 .nodeset v(xdut.xcmfb.pg)={1.23928-1.36660*vdd+0.55619*vdd*vdd}
 .nodeset v(xdut.xcmfb.ref)={0.72970-0.48207*vdd+0.07297*vdd*vdd}
 .nodeset v(xdut.xcmfb.refs1)={0.49966+0.22670*vdd-0.23151*vdd*vdd}

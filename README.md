@@ -96,16 +96,24 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 | Miller capacitors wired straight to o1, which shorts the nulling resistors | fault_nulling_resistor_shorted.patch | phase_margin (30.6 deg at ff) |
 | tail-well contact left out of the drawn first stage | fault_ota1_tailwell_tap.patch | LVS of signoff/rajo_ota1.toml |
 
+## Model
+
+model/rajo.va is a Verilog-A model of the macro with its pins, compiled by OpenVAF (`make model`). It has a dominant pole, a second pole with the nulling zero, a third pole with the feed-forward zero of the output devices, slew as a limited current into the compensation, the output gain against swing as a polynomial, the common-mode loop as a gain and a pole to vdd/2, the input capacitance, the supply current, and power-down as a continuous switch. The model bench (`model` in signoff/rajo.toml, rajo/modelbench.py with its decks in benches/model) fits every parameter at each corner from block runs of its own on the same netlists that the corner's other testbenches simulate: the open-loop AC, a DC sweep over the full swing, an overdrive each way for slew, the CMFB loop and power-down. It then runs the fitted model in the gain of -2 testbench and prints its 0.1% settling against that of the transistors (row model_agreement), THD at 10 kHz and 800 mVpp (stretch row thd), and the model's loop phase margin (own row model_loop_phase_margin). The equations, the fit and the model's limits are described in doc/datasheet.md under Behavioural model. `make agree` prints the transistors and the model side by side at the five CI corners, and `make thd` writes the THD sweep to doc/thd.md.
+
+The measurement code is the Python package rajo/ (raw files, settling time, crossover and phase margin, worst-of selection, THD, and the model fit), tested by tests/test_measure.py and tests/test_fit.py in `make test`.
+
 ## Use
 
-The sign-off tool `signoff` must be installed on the machine, with ngspice 45, xschem, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. The rule script and its tests run in a Python environment that `make venv` builds under build/ with pytest and klayout from PyPI.
+The sign-off tool `signoff` must be installed on the machine, with ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. The Python code runs in an environment that `make venv` builds under build/ with pytest, klayout, numpy and matplotlib from PyPI.
 
 ```
 make sim CORNER=tt     # every testbench at one corner (tt, ss or ff)
-make test              # the whole sign-off, as CI runs it
+make test              # the measurement and rule tests, then the whole sign-off, as CI runs it
 ```
 
 `make` alone netlists the xschem schematics into build/. `make layout`, `make drc`, `make lvs` and `make pex` build and check the drawn blocks, and `make rules` and `make rules-test` run the rule script and its tests. `make mc SEED=7` runs the mismatch rows with another draw of samples, `make wake CORNER=ss` runs the wake-up testbench alone, `make crossings` runs every testbench at the crossings, and `make nodeset` rewrites the nodesets. A block-level deck of benches/blocks runs by hand with `make block BENCH=ota_op CELLS="rajo_ota1 rajo_ota2" CORNER=ss`.
+
+`make model` compiles the Verilog-A model, `make agree` compares it with the transistors, and `make thd` records its THD sweep. `make datasheet` runs every testbench at the five CI corners on the extracted and the schematic views, the crossings and the mismatch rows (about half an hour on 8 cores), then draws the figures in doc/figures and writes the tables of doc/datasheet.md. `make schematics` exports the four schematics to doc/schematics, and needs xvfb and imagemagick from Debian.
 
 ## Files
 
@@ -114,11 +122,14 @@ make test              # the whole sign-off, as CI runs it
 | xschem/ | the four leaf cells, xschem schematics drawn with wires |
 | spice/rajo.spice | the top level, which only wires the leaves |
 | layout/ | the Magic Tcl scripts of the drawn blocks and the plot script |
+| model/rajo.va | the Verilog-A model |
+| rajo/ | the measurement package, the model fit, the model bench and the agreement tables |
 | benches/ | the macro's testbenches, plain ngspice decks run by signoff, and the block testbenches of the drawn blocks |
+| benches/model/ | the decks of the model bench, run on the transistors and on the model |
 | benches/lib/ | the gain of -2 network, the well forward bias measurement and the generated nodesets |
 | benches/blocks/ | block-level decks with ideal test fixtures, run by hand |
-| tools/ | the rule script, the n-well capacitance script and the nodeset generator |
-| mk/ | the makefile parts for layout, rules and nodesets |
+| tools/ | the rule script, the n-well capacitance script, the nodeset generator, and the datasheet's plot and table scripts |
+| mk/ | the makefile parts for layout, rules, nodesets, measurement tests, the model, the datasheet and the schematic export |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | the rule script's tests, and in tests/cases the planted faults and the configuration of the crossings |
-| doc/ | design review, design failures, attempts at missed limits and the layout plots |
+| tests/ | the tests of the rule script, the measurement package and the model fit, and in tests/cases the planted faults and the configuration of the crossings |
+| doc/ | the datasheet with its figures and schematics, the model's THD table, design review, design failures, attempts at missed limits and the layout plots |

@@ -146,7 +146,7 @@ The schematics of the four blocks are exported from xschem. The reason for each 
 model/rajo.va holds the module `rajo_va` with the macro's pins (vdd, vss, inp, inn, outp, outn, pd). `make model` compiles it with OpenVAF into build/model/rajo.osdi, which ngspice loads with `osdi` (signoff/rajo.toml lists it for every testbench). An instance replaces the transistor macro as follows.
 
 ```
-.model rajo_fit rajo_va a0=7863 fp1=3590 fp2=25.1e6 fz=19.7e6 sr=16.9e6 cin=0.255p ...
+.model rajo_fit rajo_va a0=7863 fp1=3590 fp2=73.6e6 fp3=174e6 fz=31.3e6 fzf=-324e6 sr=16.9e6 ...
 .subckt rajo vdd vss inp inn outp outn pd
 nmodel vdd vss inp inn outp outn pd rajo_fit
 .ends
@@ -154,19 +154,20 @@ nmodel vdd vss inp inn outp outn pd rajo_fit
 
 ### Equations
 
-The model has three internal states: the first-stage output x, the differential output y after the second pole and the zero, and the output common mode c. With vid = v(inp) - v(inn) - vos, wu = 2 pi a0 fp1 and vsat = sr/wu,
+The model has four internal states: the first-stage output x, the differential output y after the second and third poles and the two zeros, an intermediate state between them, and the output common mode c. With vid = v(inp) - v(inn) - vos, wu = 2 pi a0 fp1 and vsat = sr/wu,
 
 | Part | Equation |
 |---|---|
 | first stage, slew limited | dx/dt = wu (vsat tanh(vid/vsat) - h(x)) |
 | gain against swing | h(x) = x/a0 + c2 x^2 + c3 x^3 + c4 x^4 + c5 x^5, continued by its tangent beyond vodmax |
-| second pole and nulling zero | y + (dy/dt)/(2 pi fp2) = x + (dx/dt)/(2 pi fz) |
+| second pole and nulling zero | q + (dq/dt)/(2 pi fp2) = x + (dx/dt)/(2 pi fz) |
+| third pole and feed-forward zero | y + (dy/dt)/(2 pi fp3) = q + (dq/dt)/(2 pi fzf) |
 | common-mode loop | c + (dc/dt)/(2 pi fcm (1 + acm)) = vdd/2 + cm0 + cm2 y^2 |
 | outputs | outp = c + y/2 and outn = c - y/2, each through rout |
 | inputs | cin from each input to vss |
 | supply | idd while active and ipd in power-down |
 
-h(x) is the input that holds the output at x, so the small-signal gain at a differential output y is 1/h'(y). A negative fz is a zero in the right half plane. Power-down is a continuous switch, on = 1/(1 + exp((v(pd) - vdd/2)/vpdw)), which scales every drive term, pulls x, c and both outputs to vss, and switches the supply current from idd to ipd. The model has no cross, timer, transition or delay, because OpenVAF models are continuous-time only.
+h(x) is the input that holds the output at x, so the small-signal gain at a differential output y is 1/h'(y). A negative zero lies in the right half plane. The feed-forward zero, through the gate-drain capacitance of the output devices, lies there at every corner. Power-down is a continuous switch, on = 1/(1 + exp((v(pd) - vdd/2)/vpdw)), which scales every drive term, pulls x, c and both outputs to vss, and switches the supply current from idd to ipd. The model has no cross, timer, transition or delay, because OpenVAF models are continuous-time only.
 
 ### Fit
 
@@ -175,7 +176,7 @@ The model bench (`model` in signoff/rajo.toml, rajo/modelbench.py with its decks
 | Parameters | Block run | Fit |
 |---|---|---|
 | a0, fp1 | open-loop AC in the gain of -2 network, 1 pF per side | gain below 10 Hz, and its -3 dB point |
-| fp2, fz | the same | least squares on the complex response from 1/20 to 1/2 of the unity-gain frequency |
+| fp2, fp3, fz, fzf | the same | least squares on the log of the complex response from 1/20 to 3 times the unity-gain frequency, three times the weight below half of it, from four starts with the zeros on either side |
 | cin | the same, with the current into each input | imaginary part of the input admittance from 1 MHz to 10 MHz |
 | vos, c2 to c5 | DC sweep of the gain of -2 over a differential output of +-0.45 V | polynomial of the input between the pins against the output |
 | cm0, cm2 | the same | quadratic of the output common mode against the output |
@@ -184,13 +185,15 @@ The model bench (`model` in signoff/rajo.toml, rajo/modelbench.py with its decks
 | acm, fcm | CMFB loop by double injection at tailwell | loop gain at 100 Hz, and the pole of a one-pole loop with the same crossover |
 | ipd | 2 us with pd high | supply current at the end |
 
-The second pole and the zero are fitted where the gain of -2 loop crosses unity (near a quarter of the unity-gain frequency), because the settling depends on that band. The transistors have further poles above 40 MHz, which the model leaves out. The fitted pair therefore matches the loop gain there within about 0.1 dB and 0.5 deg, while the model's open-loop unity-gain frequency reads 15% to 20% low and its phase margin a few degrees high.
+The extra weight falls where the gain of -2 loop crosses unity (near a quarter of the unity-gain frequency), because the settling follows that band. In the runs of make datasheet the fitted response is within 0.005 dB and 0.03 deg of the transistors' there, and the model's open-loop unity-gain frequency and phase margin are within 1% and 0.4 deg of theirs.
 
 The bench then runs the model in the same testbenches: the open-loop AC, the 400 mV step, the gain of -2 loop by double injection, and 800 mVpp at 10 kHz for THD. It prints model.settle_error_pct, the distance of the model's 0.1% settling time from that of the transistors at the corner, which row `model_agreement` holds to 15%, and model.thd_db for the stretch row `thd`. The project's own row `model_loop_phase_margin` holds the model's loop phase margin to 55 deg. The fitted parameters of every corner are listed in the Model parameters table above, and each run writes them with its figures to model.json in its folder.
 
-`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x). The transistors agree within 2.1 dB at 10 kHz.
+`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x).
 
-With the nulling resistors shorted (the fault `nulling_resistor_shorted_model` of signoff/rajo.toml), the fitted zero moves from about 20 MHz in the left half plane to about 55 MHz in the right half plane at tt, and the model's loop phase margin falls below 55 deg at every corner.
+The settling time counts the last exit from a band of 0.4 mV, so it jumps by about 20 ns when an extreme of the ringing crosses the band. At the crossing ss, 1.08 V, 85 C with typical passives the transistors' last undershoot is -0.39 mV and the model's -0.45 mV, and the agreement there is 21.6% against the 15% of the row (Crossings table). That case is listed as unmet with its analysis and three attempts in doc/attempts/model_agreement.md.
+
+With the nulling resistors shorted (the fault `nulling_resistor_shorted_model` of signoff/rajo.toml), the fitted nulling zero moves from 31 MHz in the left half plane to 66 MHz in the right half plane at tt, and the model's loop phase margin falls below 55 deg at every corner, which fails row `model_loop_phase_margin`. The zero's positions are from rajo/fit.py run by hand on the open-loop responses of the model bench at tt, on a copy with the fault's patch and on the product.
 
 ### Limits of the model
 
