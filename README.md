@@ -48,22 +48,28 @@ Magic's IHP extraction has no n-well to substrate capacitance, and RAJO's wells 
 
 ## Results
 
-Every figure below is from `.ci/run` in a fresh clone with an empty HOME at commit 06a2054 (7 min 37 s on 8 cores, SIGNOFF OPEN with only the model row open), as printed by `signoff run signoff/rajo.toml`. rajo_ota1 and rajo_cmfb are their extracted layouts with well capacitance, and rajo_bias and rajo_ota2 are schematics. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs passives), ff (1.32 V, 85 C, bcs passives), and the two crossings that bind most rows, ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_hot_low (ff, 1.08 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt with fixed seeds.
+Every figure below is from `make datasheet` at commit 0579c0a (the extracted run, `signoff sim signoff/rajo.toml` of every testbench and the model bench at the five CI corners), whose netlists and benches are those that CI judges. In the View column, extracted means rajo_ota1 and rajo_cmfb as their extracted layouts with well capacitance and rajo_bias and rajo_ota2 as schematics, and model means the Verilog-A model fitted at the corner by the model bench from that view's block runs. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs passives), ff (1.32 V, 85 C, bcs passives), and the two crossings that bind most rows, ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_hot_low (ff, 1.08 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt with fixed seeds. doc/datasheet.md gives every row in the schematic view as well, and at the crossings.
 
-| Row | Limit | tt | ss | ff | ss_hot | ff_hot_low |
-|---|---|---|---|---|---|---|
-| DC gain (dB) | at least 60 | 77.9 | 79.0 | 69.3 | 75.4 | 71.2 |
-| Unity-gain frequency (MHz) | at least 15 | 39.1 | 28.2 | 52.9 | 28.3 | 45.3 |
-| Phase margin (deg) | at least 55 | 93.7 | 94.9 | 89.2 | 94.9 | 89.5 |
-| CMFB phase margin (deg) | at least 50 | 64.6 | 68.7 | 59.4 | 63.8 | 58.9 |
-| 0.1% settling, 400 mV step (ns) | at most 300 | 125.3 | 130.8 | 112.4 | 126.2 | 116.9 |
-| Output common mode error (mV) | at most 25 | 4.8 | 9.3 | 14.4 | 16.3 | 10.1 |
-| Input noise, 20 Hz to 20 kHz (uVrms) | at most 20 | 15.8 | 14.8 | 17.0 | 18.2 | 17.0 |
-| Wake-up (us) | at most 2 | 1.25 | 1.32 | 1.15 | 1.31 | 1.17 |
-| Well forward bias, swing testbench (mV) | at most 300 | 249.4 | 239.8 | 236.6 | 239.3 | 228.1 |
-| Bias start-up, 1 us ramp (us) | at most 2 | 0.46 | 0.59 | 0.18 | 0.69 | 0.34 |
-| Loop phase margin, gain of -2 (deg), own row | at least 55 | 66.1 | 69.8 | 61.5 | 69.6 | 62.2 |
-| Model against transistors (%) | at most 15 | not built | | | | |
+| Row | Limit | View | tt | ss | ff | ss_hot | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | at least 60 | extracted | 77.9 | 79.0 | 69.3 | 75.4 | 71.2 |
+| | | model | 77.9 | 79.0 | 69.3 | 75.4 | 71.2 |
+| Unity-gain frequency (MHz) | at least 15 | extracted | 39.1 | 28.2 | 52.9 | 28.3 | 45.3 |
+| | | model | 39.2 | 28.2 | 53.2 | 28.4 | 45.4 |
+| Phase margin (deg) | at least 55 | extracted | 93.7 | 94.9 | 89.2 | 94.9 | 89.5 |
+| | | model | 93.6 | 94.7 | 88.9 | 94.7 | 89.3 |
+| CMFB phase margin (deg) | at least 50 | extracted | 64.6 | 68.7 | 59.4 | 63.8 | 58.9 |
+| 0.1% settling, 400 mV step (ns) | at most 300 | extracted | 125.3 | 130.8 | 112.4 | 126.2 | 116.9 |
+| | | model | 127.3 | 130.1 | 112.4 | 125.7 | 117.0 |
+| Model against transistors on 0.1% settling (%) | at most 15 | model | 1.57 | 0.54 | 0.06 | 0.38 | 0.05 |
+| Output common mode error (mV) | at most 25 | extracted | 4.8 | 9.3 | 14.4 | 16.3 | 10.1 |
+| Input noise, 20 Hz to 20 kHz (uVrms) | at most 20 | extracted | 15.8 | 14.8 | 17.0 | 18.2 | 17.0 |
+| Wake-up (us) | at most 2 | extracted | 1.25 | 1.32 | 1.15 | 1.31 | 1.17 |
+| Well forward bias, swing testbench (mV) | at most 300 | extracted | 249.4 | 239.8 | 236.6 | 239.3 | 228.1 |
+| Bias start-up, 1 us ramp (us) | at most 2 | extracted | 0.46 | 0.59 | 0.18 | 0.69 | 0.34 |
+| Loop phase margin, gain of -2 (deg), own row | at least 55 | extracted | 66.1 | 69.8 | 61.5 | 69.5 | 62.2 |
+| | | model (own row) | 66.0 | 69.6 | 61.3 | 69.4 | 62.0 |
+| THD, 800 mVpp at 10 kHz (dB), stretch | at most -80 | model | -118.6 | -118.9 | -104.0 | -111.0 | -100.3 |
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -73,7 +79,7 @@ Every figure below is from `.ci/run` in a fresh clone with an empty HOME at comm
 | Power-down current at ff, 85 C | at most 500 nA | 289 nA |
 | Supply power at tt | at most 400 uW | 254 uW |
 
-Bias start-up after the 100 us ramp is 0 at every corner. The stretch row on power-down current at 27 C (50 nA) is met at 13.1 nA. The project's own rows hold the well forward bias of the startup testbench (at most 217 mV) and of the wake testbench (at most 203 mV) to 300 mV. THD comes from the model, which is not built yet.
+Bias start-up after the 100 us ramp is 0 at every corner. The stretch row on power-down current at 27 C (50 nA) is met at 13.1 nA. The project's own rows hold the well forward bias of the startup testbench (at most 217 mV) and of the wake testbench (at most 203 mV) to 300 mV. The model's THD is flat from 100 Hz to 20 kHz, and the transistors give within 2.1 dB of it at 10 kHz (doc/thd.md, from `make thd` at commit 92a2244).
 
 One row keeps less than 10% margin at its worst corner: noise at ss_hot is 18.2 uVrms against 20 uVrms (9%). The contributions of single devices were not broken down. A larger input pair would lower its flicker noise, but its gate capacitance on the 33.8 kOhm network sets the pole that the loop phase margin row guards (61.5 deg at ff against 55 deg), so the pair was kept near 40 um2 and the margin is left at 9%. The attempts on the common-mode sigma, and the well forward bias that a larger mirror costs, are recorded in doc/attempts.
 
@@ -113,7 +119,7 @@ make test              # the measurement and rule tests, then the whole sign-off
 
 `make` alone netlists the xschem schematics into build/. `make layout`, `make drc`, `make lvs` and `make pex` build and check the drawn blocks, and `make rules` and `make rules-test` run the rule script and its tests. `make mc SEED=7` runs the mismatch rows with another draw of samples, `make wake CORNER=ss` runs the wake-up testbench alone, `make crossings` runs every testbench at the crossings, and `make nodeset` rewrites the nodesets. A block-level deck of benches/blocks runs by hand with `make block BENCH=ota_op CELLS="rajo_ota1 rajo_ota2" CORNER=ss`.
 
-`make model` compiles the Verilog-A model, `make agree` compares it with the transistors, and `make thd` records its THD sweep. `make datasheet` runs every testbench at the five CI corners on the extracted and the schematic views, the crossings and the mismatch rows (about half an hour on 8 cores), then draws the figures in doc/figures and writes the tables of doc/datasheet.md. `make schematics` exports the four schematics to doc/schematics, and needs xvfb and imagemagick from Debian.
+`make model` compiles the Verilog-A model, `make agree` compares it with the transistors, and `make thd` records its THD sweep. `make datasheet` runs every testbench at the five CI corners on the extracted and the schematic views, the crossings and the mismatch rows (9 minutes on 8 cores), then draws the figures in doc/figures and writes the tables of doc/datasheet.md. `make schematics` exports the four schematics to doc/schematics, and needs xvfb and imagemagick from Debian.
 
 ## Files
 
