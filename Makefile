@@ -47,7 +47,7 @@ wake: netlists
 # the corners of tests/cases/crossings.toml, outside CI
 CROSSINGS := ff_cold_low,ss_cold_high,ss_bcs,ff_wcs,ss_hot_typ
 crossings: netlists
-	signoff sim tests/cases/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim tests/cases/crossings.toml $(BENCHES) model --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -11,7 +11,7 @@ $(MODEL_OSDI): model/rajo.va
 	openvaf $< -o $@
 
 # every bench loads the model through the configuration's osdi list
-test: model venv
+test sim mc wake crossings nodeset: model venv
 
 # sim exits 1 on any missed row, so the tables are judged by rajo.agree, which fails without a corner's run
 agree: netlists pex model venv

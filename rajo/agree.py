@@ -5,6 +5,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from rajo.measure import worst
+
 COLUMNS = [
     ("0.1% settling (ns)", "settle_ns", "model_settle_ns", "{:.1f}"),
     ("DC gain (dB)", "gain_db", "model_gain_db", "{:.1f}"),
@@ -36,6 +38,7 @@ def agreement(out, corners):
     header.append("Settling error (%)")
     lines = ["| " + " | ".join(header) + " |", "|" + "---|"*len(header)]
     failed = False
+    errors = {}
     for corner in corners:
         try:
             record = load(out, corner)
@@ -48,6 +51,10 @@ def agreement(out, corners):
             cells += [form.format(record[transistors]), form.format(record[model])]
         cells.append(f"{record['settle_error_pct']:.1f}")
         lines.append("| " + " | ".join(cells) + " |")
+        errors[corner] = record["settle_error_pct"]
+    if errors:
+        corner, value = worst(errors, "max")
+        lines += ["", f"Largest settling error: {value:.1f}% at {corner}, against 15%."]
     return lines, failed
 
 

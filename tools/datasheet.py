@@ -11,6 +11,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rajo.measure import worst  # noqa: E402
+
 CONFIG = ROOT / "signoff/rajo.toml"
 CROSSINGS = ROOT / "tests/cases/crossings.toml"
 CORNERS = ["tt", "ss", "ff", "ss_hot", "ff_hot_low"]
@@ -219,11 +223,11 @@ def mismatch_table(specs, mismatch):
             where, value = summary[0]
             statistic = where.split(", ", 1)[1]
         else:
-            samples = [value for where, value in found if " sample " in where]
+            samples = {where: value for where, value in found if " sample " in where}
             if len(samples) != spec["samples"]:
                 raise DatasheetError(f"{path}: row {spec['name']} has {len(samples)} samples,"
                                      f" {spec['samples']} expected")
-            value = min(samples) if "min" in spec and "max" not in spec else max(samples)
+            _, value = worst(samples, "min" if "min" in spec and "max" not in spec else "max")
             statistic = f"worst of {len(samples)} samples"
         lines.append([parameter(spec), statistic, limit_text(spec), spec.get("unit", ""),
                       cell(spec, value)])

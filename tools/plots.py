@@ -2,7 +2,6 @@
 """Draw the datasheet's typical curves from the raw files of make datasheet."""
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rajo.measure import RawError, read_raw  # noqa: E402
+from datasheet import load_config  # noqa: E402
 
 CONFIG = ROOT / "signoff/rajo.toml"
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
@@ -24,21 +24,6 @@ DPI = 100
 
 class PlotError(Exception):
     pass
-
-
-def load_config(path):
-    """The configuration with its included files, corners and rows gathered in order."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    corners, specs = [], []
-    include = config.get("include")
-    if include:
-        included = load_config(ROOT / include)
-        corners += included["corner"]
-        specs += included["spec"]
-    corners += config.get("corner", [])
-    specs += config.get("spec", [])
-    return {"corner": corners, "spec": specs}
 
 
 def corner_label(corner):
@@ -97,6 +82,15 @@ def bode(runs, corners, out):
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)),
                            color=COLOURS[name], label=corner_label(corners[name]))
         phase.semilogx(frequency, degrees, color=COLOURS[name])
+    # the model fitted at tt, from the model bench's own open-loop run of it
+    path = runs / "extracted/spec/model/tt/model_ac/ac.raw"
+    frequency, outp, outn, inp, inn = vectors(
+        path, "frequency", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+    gain = (outp - outn) / (inp - inn)
+    magnitude.semilogx(frequency.real, 20 * np.log10(np.abs(gain)), color="tab:orange",
+                       linestyle="--", label="model fitted at tt")
+    phase.semilogx(frequency.real, np.degrees(np.unwrap(np.angle(gain))), color="tab:orange",
+                   linestyle="--")
     magnitude.axhline(0, color="grey", linewidth=0.6)
     magnitude.set_ylabel("gain (dB)")
     magnitude.legend(loc="lower left", fontsize=8)

@@ -89,17 +89,18 @@ The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodes
 
 ## Crossings
 
-`make crossings` runs every testbench at the corners of tests/cases/crossings.toml beyond the five of CI, outside CI: ff, 1.08 V, -20 C; ss, 1.32 V, -20 C; ss, 1.08 V, -20 C with bcs passives; ff, 1.32 V, 85 C with wcs passives; and ss, 1.08 V, 85 C with typical passives. On the design of the results above every row is met at all five (make crossings, with the first stage and the CMFB extracted and the other blocks as schematics). The closest are the output common mode at ss, 1.08 V, 85 C with typical passives (22.4 mV against 25 mV) and at ff, 1.32 V, 85 C with wcs passives (20.3 mV), and noise at the former (18.1 uVrms against 20 uVrms).
+`make crossings` runs every testbench at the corners of tests/cases/crossings.toml beyond the five of CI, outside CI: ff, 1.08 V, -20 C; ss, 1.32 V, -20 C; ss, 1.08 V, -20 C with bcs passives; ff, 1.32 V, 85 C with wcs passives; and ss, 1.08 V, 85 C with typical passives. On the design of the results above every row of the testbenches is met at all five (make crossings, with the first stage and the CMFB extracted and the other blocks as schematics). The closest are the output common mode at ss, 1.08 V, 85 C with typical passives (22.4 mV against 25 mV) and at ff, 1.32 V, 85 C with wcs passives (20.3 mV), and noise at the former (18.1 uVrms against 20 uVrms). The model bench runs there too (make crossings and make datasheet). The model agrees with the transistors within 1% at four crossings, and misses at ss, 1.08 V, 85 C with typical passives, where the two settling times are 105.4 ns and 128.2 ns (21.6% against 15%). The transistors' last undershoot there is 0.39 mV against the 0.4 mV band, and the model's is 0.45 mV. The case stays in signoff/pending, with its analysis and three attempts in doc/attempts/model_agreement.md.
 
 ## Planted faults
 
-Each fault is a patch in tests/cases that signoff applies to a copy of the project. All are caught in CI.
+Each fault is a patch in tests/cases that signoff applies to a copy of the project. All are caught in CI. The figures are from `.ci/run` in a fresh clone at commit e7f5c1e.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | sense and reference wells of the CMFB swapped in schematic and layout, so the common-mode feedback turns positive | fault_cmfb_wells_swapped.patch | output_cm (every corner) |
 | the low detector's two pull-downs in series, so a starved output can stay low under a held differential | fault_cmfb_low_detector_series.patch | output_cm (214.7 mV at tt, three corners outside) |
 | Miller capacitors wired straight to o1, which shorts the nulling resistors | fault_nulling_resistor_shorted.patch | phase_margin (30.6 deg at ff) |
+| the same patch, judged on the model fitted from the faulty circuit's block runs, whose nulling zero moves into the right half plane | fault_nulling_resistor_shorted.patch (entry nulling_resistor_shorted_model) | model_loop_phase_margin (39.7 deg at ff, every corner below 55 deg) |
 | tail-well contact left out of the drawn first stage | fault_ota1_tailwell_tap.patch | LVS of signoff/rajo_ota1.toml |
 
 ## Model

@@ -287,7 +287,7 @@ Every curve is drawn by tools/plots.py from the waveforms that the testbenches w
 
 ![Open-loop gain and phase](figures/openloop.png)
 
-*Figure 1. Open-loop differential gain (outp - outn)/(inp - inn) between the macro's pins inside the closed gain of -2 network, 1 pF per side. Extracted view, openloop testbench at tt, ss and ff of the extracted run of make datasheet.*
+*Figure 1. Open-loop differential gain (outp - outn)/(inp - inn) between the macro's pins inside the closed gain of -2 network, 1 pF per side. Extracted view, openloop testbench at tt, ss and ff of the extracted run of make datasheet. The dashed trace is the Verilog-A model fitted at tt, from the model testbench's open-loop run of it in the same run.*
 
 ![400 mV step](figures/step.png)
 
