@@ -36,7 +36,7 @@ JOBS ?= $(shell nproc)
 all: netlists
 
 sim: netlists
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
+	signoff sim $(CONFIG) $(BENCHES) model --corner $(CORNER) --samples 0 -j $(JOBS)
 
 mc: netlists
 	signoff sim $(CONFIG) idle swing --corner tt --seed $(SEED) -j $(JOBS)

@@ -114,7 +114,7 @@ The measurement code is the Python package rajo/ (raw files, settling time, cros
 The sign-off tool `signoff` must be installed on the machine, with ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. The Python code runs in an environment that `make venv` builds under build/ with pytest, klayout, numpy and matplotlib from PyPI.
 
 ```
-make sim CORNER=tt     # every testbench at one corner (tt, ss or ff)
+make sim CORNER=tt     # every testbench and the model bench at one corner (tt, ss or ff)
 make test              # the measurement and rule tests, then the whole sign-off, as CI runs it
 ```
 

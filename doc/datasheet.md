@@ -376,7 +376,7 @@ The extra weight falls where the gain of -2 loop crosses unity (near a quarter o
 
 The bench then runs the model in the same testbenches: the open-loop AC, the 400 mV step, the gain of -2 loop by double injection, and 800 mVpp at 10 kHz for THD. It prints model.settle_error_pct, the distance of the model's 0.1% settling time from that of the transistors at the corner, which row `model_agreement` holds to 15%, and model.thd_db for the stretch row `thd`. The project's own row `model_loop_phase_margin` holds the model's loop phase margin to 55 deg. The fitted parameters of every corner are listed in the Model parameters table above, and each run writes them with its figures to model.json in its folder.
 
-`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x).
+`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x), and the transistors give within 2.1 dB of it at 10 kHz.
 
 The settling time counts the last exit from a band of 0.4 mV, so it jumps by about 20 ns when an extreme of the ringing crosses the band. At the crossing ss, 1.08 V, 85 C with typical passives the transistors' last undershoot is -0.39 mV and the model's -0.45 mV, and the agreement there is 21.6% against the 15% of the row (Crossings table). That case is listed as unmet with its analysis and three attempts in doc/attempts/model_agreement.md.
 
@@ -384,7 +384,7 @@ With the nulling resistors shorted (the fault `nulling_resistor_shorted_model` o
 
 ### Limits of the model
 
-The model holds for the network and load of Application, because its second pole and zero are fitted with that load. It has no noise, no mismatch, no wake-up dynamics of the bias generator and no well forward bias, and its output common mode follows the one-pole loop only. The outputs do not clip at the rails. Beyond vodmax the gain stays at its value at the edge of the fitted swing.
+The model holds for the network and load of Application, because its poles and zeros are fitted with that load. It has no noise, no mismatch, no wake-up dynamics of the bias generator and no well forward bias, and its output common mode follows the one-pole loop only. The outputs do not clip at the rails. Beyond vodmax the gain stays at its value at the edge of the fitted swing.
 
 ## Limits of use
 
