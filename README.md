@@ -85,7 +85,7 @@ One row keeps less than 10% margin at its worst corner: noise at ss_hot is 18.2 
 
 ## Operating point
 
-The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodeset.spice (cmloop its copy for the bare leaves), which sets every net of the macro to its settled idle level. `make nodeset` writes both from idle runs at tt, ss and ff as quadratics in vdd, because a nodeset cannot use the temperature. With them Newton iteration converges at all five CI corners and at four of the five crossings, without ngspice's transient fallback. At ss, 1.32 V, -20 C the fitted levels are those of ff at 85 C, and ngspice falls back to the transient there. The device nodes inside the drawn blocks are left out, because their names differ between views and a nodeset on a missing node stops ngspice. After a change to a circuit `make nodeset` must be run again.
+The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodeset.spice (cmloop its copy for the bare leaves), which sets every net of the macro to its settled idle level. `make nodeset` writes both from idle runs at tt, ss and ff as quadratics in vdd, because a nodeset cannot use the temperature. With them Newton iteration converges at all five CI corners and at four of the five crossings, without ngspice's transient fallback. At ss, 1.32 V, -20 C the fitted levels are those of ff at 85 C, and ngspice falls back to the transient there. The device nodes inside the drawn blocks, and the nets that only the extraction names, are left out, because a nodeset on a node that the simulated view lacks stops ngspice. The schematic view (`--schematic`) therefore starts from the same files. After a change to a circuit `make nodeset` must be run again.
 
 ## Crossings
 
