@@ -15,3 +15,5 @@ The small-signal loops agree. The transistors' gain of -2 loop has 66.61 deg of 
 3. The first stage's tanh limit replaced by i = vid/(1 + |vid/vsat|^k)^(1/k) with k from 2 to 10, at the same slew rate, and the slew rate scaled from 0.8 to 1.5 times its fit: the model settles in 126.2 ns to 128.3 ns, 19.7% to 21.7% apart. The undershoot near 120 ns stays between -0.36 mV and -0.47 mV in every case, and the transistors' early trace at 20 ns lies between k = 2 and k = 3. These runs were made by hand on the model of attempt 2 and were not kept in the model.
 
 The best figure is 20.7%, from attempt 1. The model of attempt 2 is kept, because it also matches the open-loop unity-gain frequency and phase margin, which attempt 1 gives 12% low and up to 4 deg high.
+
+A further run by hand put a series resistance of 200 Ohm to 500 Ohm ahead of the model's input capacitance, as the transistors' input admittance shows from 10 MHz to 100 MHz (310 Ohm to 410 Ohm per input at ss_hot_typ). It moved the model's settling time there by under 1 ns and its loop phase margin by under 0.1 deg, so it was not kept.
