@@ -36,7 +36,7 @@ MODEL_FIGURES = {
 AGREEMENT = "model.settle_error_pct"
 
 # outputs of make datasheet, which would otherwise mark every regenerated tree dirty
-GENERATED = ["doc/datasheet.md", "doc/figures/*", "doc/*_layout.png"]
+GENERATED = ["doc/datasheet.md", "doc/thd.md", "doc/figures/*", "doc/*_layout.png"]
 
 
 class DatasheetError(Exception):
