@@ -54,6 +54,7 @@ let tv = ac1.tv
 let il = -(i(vzp)-i(vzn))
 let ti = -(il - 2)/il
 let loop = (tv*ti - 1)/(tv + ti + 2)
+write loop.raw loop
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 meas ac loop_ugf_hz when loopdb=0

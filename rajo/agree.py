@@ -12,6 +12,7 @@ COLUMNS = [
     ("DC gain (dB)", "gain_db", "model_gain_db", "{:.1f}"),
     ("Unity-gain frequency (MHz)", "ugf_mhz", "model_ugf_mhz", "{:.1f}"),
     ("Phase margin (deg)", "pm_deg", "model_pm_deg", "{:.1f}"),
+    ("Gain of -2 loop phase margin (deg)", "loop_pm_deg", "model_loop_pm_deg", "{:.1f}"),
 ]
 
 

@@ -10,7 +10,10 @@ import numpy as np
 from rajo import fit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT/"benches"/"model"
+BENCHES = ROOT/"benches"
+
+# the sign-off's step testbench runs here as it is, with the view under test in place of these
+MACRO = ".include $ROOT/spice/rajo.spice\n.include $ROOT/benches/lib/nodeset.spice\n"
 
 STEP_AT = 1.5e-6
 STEP_V = 0.4
@@ -31,7 +34,12 @@ def run(folder, name, deck, dut, tokens=None):
     work = folder/name
     work.mkdir(parents=True, exist_ok=True)
     (work/"dut.spice").write_text(dut)
-    text = (DECKS/deck).read_text().replace("$ROOT", str(ROOT))
+    text = (BENCHES/deck).read_text()
+    if not deck.startswith("model/"):
+        if MACRO not in text:
+            raise BenchError(f"benches/{deck} no longer includes the macro as the model bench expects")
+        text = text.replace(MACRO, ".include dut.spice\n")
+    text = text.replace("$ROOT", str(ROOT))
     for key, value in (tokens or {}).items():
         text = text.replace(key, value)
     (work/"run.sp").write_text(text)
@@ -73,6 +81,11 @@ def open_loop(plot):
     return f, a, {"gain_db": measure.dc_gain_db(f, a, at=10.0), "ugf_mhz": ugf/1e6, "pm_deg": pm}
 
 
+def loop_margin(work):
+    loop = measure.read_raw(work/"loop.raw")[-1]
+    return measure.crossover(loop.scale.real, loop["loop"])[1]
+
+
 def settle_ns(plot):
     t = plot.scale.real
     vod = differential(plot)
@@ -91,13 +104,13 @@ def fit_corner(folder, header, netlist, vdd):
     dut = transistor_dut(header, netlist)
     figures = {}
 
-    ac = run(folder, "ac", "ac.sp", dut)
+    ac = run(folder, "ac", "model/ac.sp", dut)
     f, a, small = open_loop(ac)
     figures.update(small)
     params = fit.fit_open_loop(f, a)
     params["cin"] = input_capacitance(ac)
 
-    swing = run(folder, "swing", "swing.sp", dut)
+    swing = run(folder, "swing", "model/swing.sp", dut)
     vod = differential(swing)
     vid = swing["v(inp)"] - swing["v(inn)"]
     vcm = (swing["v(outp)"] + swing["v(outn)"])/2
@@ -110,21 +123,22 @@ def fit_corner(folder, header, netlist, vdd):
     # an edge each way, each from 200 mV inside the swing
     edges = []
     for name, sign in (("slew_fall", "1"), ("slew_rise", "-1")):
-        plot = run(folder, name, "slew.sp", dut, {"$SIGN": sign})
+        plot = run(folder, name, "model/slew.sp", dut, {"$SIGN": sign})
         edges.append(plot.scale.real)
         edges.append(differential(plot))
     rates = fit.slew_rate(*edges, start=0.1e-6)
     params["sr"] = rates["sr"]
 
-    cm = run(folder, "cmloop", "cmloop.sp", leaves_dut(header, netlist))
+    cm = run(folder, "cmloop", "model/cmloop.sp", leaves_dut(header, netlist))
     loop = fit.fit_cm_loop(cm.scale.real, cm["loop"])
     params["acm"], params["fcm"] = loop["acm"], loop["fcm"]
 
-    power_down = run(folder, "pd", "pd.sp", dut)
+    power_down = run(folder, "pd", "model/pd.sp", dut)
     params["ipd"] = float(-power_down["i(vdd)"][-1])
 
     step = run(folder, "step", "step.sp", dut)
     figures["settle_ns"] = settle_ns(step)
+    figures["loop_pm_deg"] = loop_margin(folder/"step")
     shutil.copyfile(folder/"step"/"step.raw", folder/"step_transistor.raw")
 
     checks = {"a0_static": static["a0_static"], "sr_down": rates["sr_down"], "sr_up": rates["sr_up"],
@@ -142,19 +156,17 @@ def input_capacitance(plot):
 def thd_run(folder, name, dut, freq):
     tokens = {"$FREQ": spice_number(freq), "$TSTEP": spice_number(1/(freq*4000)),
               "$TSTOP": spice_number(THD_PERIODS/freq)}
-    plot = run(folder, name, "thd.sp", dut, tokens)
+    plot = run(folder, name, "model/thd.sp", dut, tokens)
     return measure.thd(plot.scale.real, differential(plot), freq, periods=2)
 
 
 def model_figures(folder, header, params, thd_freqs):
     dut = model_dut(header, params)
-    _, _, small = open_loop(run(folder, "model_ac", "ac.sp", dut))
+    _, _, small = open_loop(run(folder, "model_ac", "model/ac.sp", dut))
     figures = {"model_" + key: value for key, value in small.items()}
     figures["model_settle_ns"] = settle_ns(run(folder, "model_step", "step.sp", dut))
+    figures["model_loop_pm_deg"] = loop_margin(folder/"model_step")
     shutil.copyfile(folder/"model_step"/"step.raw", folder/"step_model.raw")
-
-    loop = run(folder, "model_loop", "loop.sp", dut)
-    figures["model_loop_pm_deg"] = measure.crossover(loop.scale.real, loop["loop"])[1]
 
     thd = {freq: thd_run(folder, f"model_thd_{freq:g}", dut, freq) for freq in thd_freqs}
     return figures, thd
@@ -192,7 +204,7 @@ def main():
         if freq != 10e3:
             print(f"thd_{freq:g}hz_db = {value:.4f}")
     for key in ("gain_db", "model_gain_db", "ugf_mhz", "model_ugf_mhz", "pm_deg", "model_pm_deg",
-                "model_loop_pm_deg", "settle_ns", "model_settle_ns", "settle_error_pct", "thd_db"):
+                "loop_pm_deg", "model_loop_pm_deg", "settle_ns", "model_settle_ns", "settle_error_pct", "thd_db"):
         print(f"{key} = {figures[key]:.6g}")
 
 

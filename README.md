@@ -132,7 +132,7 @@ make test              # the measurement and rule tests, then the whole sign-off
 | model/rajo.va | the Verilog-A model |
 | rajo/ | the measurement package, the model fit, the model bench and the agreement tables |
 | benches/ | the macro's testbenches, plain ngspice decks run by signoff, and the block testbenches of the drawn blocks |
-| benches/model/ | the decks of the model bench, run on the transistors and on the model |
+| benches/model/ | the decks of the model bench, run on the transistors and on the model beside the sign-off's step testbench |
 | benches/lib/ | the gain of -2 network, the well forward bias measurement and the generated nodesets |
 | benches/blocks/ | block-level decks with ideal test fixtures, run by hand |
 | tools/ | the rule script, the n-well capacitance script, the nodeset generator, and the datasheet's plot and table scripts |

@@ -330,7 +330,7 @@ The schematics of the four blocks are exported from xschem. The reason for each 
 
 ## Behavioural model
 
-model/rajo.va holds the module `rajo_va` with the macro's pins (vdd, vss, inp, inn, outp, outn, pd). `make model` compiles it with OpenVAF into build/model/rajo.osdi, which ngspice loads with `osdi` (signoff/rajo.toml lists it for every testbench). An instance replaces the transistor macro as follows.
+model/rajo.va holds the module `rajo_va` with the macro's pins (vdd, vss, inp, inn, outp, outn, pd). `make model` compiles it with OpenVAF into build/model/rajo.osdi, which ngspice loads with `osdi` (signoff/rajo.toml lists it for every testbench). An instance replaces the transistor macro as follows, here with part of the parameters fitted at tt in the extracted run of make datasheet.
 
 ```
 .model rajo_fit rajo_va a0=7863 fp1=3590 fp2=73.6e6 fp3=174e6 fz=31.3e6 fzf=-324e6 sr=16.9e6 ...
@@ -374,9 +374,9 @@ The model bench (`model` in signoff/rajo.toml, rajo/modelbench.py with its decks
 
 The extra weight falls where the gain of -2 loop crosses unity (near a quarter of the unity-gain frequency), because the settling follows that band. In the runs of make datasheet the fitted response is within 0.005 dB and 0.03 deg of the transistors' there, and the model's open-loop unity-gain frequency and phase margin are within 1% and 0.4 deg of theirs.
 
-The bench then runs the model in the same testbenches: the open-loop AC, the 400 mV step, the gain of -2 loop by double injection, and 800 mVpp at 10 kHz for THD. It prints model.settle_error_pct, the distance of the model's 0.1% settling time from that of the transistors at the corner, which row `model_agreement` holds to 15%, and model.thd_db for the stretch row `thd`. The project's own row `model_loop_phase_margin` holds the model's loop phase margin to 55 deg. The fitted parameters of every corner are listed in the Model parameters table above, and each run writes them with its figures to model.json in its folder.
+The bench then runs the model in the same testbenches: the open-loop AC, and 800 mVpp at 10 kHz for THD. For the 400 mV step and the gain of -2 loop by double injection it runs the sign-off's own step testbench (benches/step.sp) as it is, on the transistors and on the model, with only the macro and its nodesets swapped for the view under test. It prints model.settle_error_pct, the distance of the model's 0.1% settling time from that of the transistors at the corner, which row `model_agreement` holds to 15%, and model.thd_db for the stretch row `thd`. The project's own row `model_loop_phase_margin` holds the model's loop phase margin to 55 deg. The fitted parameters of every corner are listed in the Model parameters table above, and each run writes them with its figures to model.json in its folder.
 
-`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency and phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x), and the transistors give within 2.1 dB of it at 10 kHz.
+`make agree` runs the bench at the five sign-off corners and prints the transistors' and the model's settling time, DC gain, unity-gain frequency, phase margin and loop phase margin side by side. `make thd` runs the model at 100 Hz, 1 kHz, 10 kHz and 20 kHz at the same corners, with the transistors at 10 kHz as a check, and writes doc/thd.md. The model's THD is flat with frequency, because its only nonlinearity is the static h(x), and the transistors give within 2.1 dB of it at 10 kHz.
 
 The settling time counts the last exit from a band of 0.4 mV, so it jumps by about 20 ns when an extreme of the ringing crosses the band. At the crossing ss, 1.08 V, 85 C with typical passives the transistors' last undershoot is -0.39 mV and the model's -0.45 mV, and the agreement there is 21.6% against the 15% of the row (Crossings table). That case is listed as unmet with its analysis and three attempts in doc/attempts/model_agreement.md.
 
@@ -388,8 +388,8 @@ The model holds for the network and load of Application, because its poles and z
 
 ## Limits of use
 
-**Outputs forced from outside.** An output pulled to vss from outside faster than about 50 ns forward biases its CMFB sense well by more than 0.3 V for up to 45 ns, until the low detector starves the sense pair. With a 100 Ohm switch and a 1 ns edge the forward bias reached 0.361 V at tt, 0.410 V at ss and 0.308 V at ff, on the schematic. A switch that resets or shorts the outputs from outside, such as the reset of an integrator, must therefore take longer than about 50 ns to pull an output down, or limit its current. An overdrive through the inputs stays within the limit of row `well_forward_bias`, which the swing testbench checks with overdrives both ways. No testbench forces an output.
+**Outputs forced from outside.** An output pulled to vss from outside faster than about 50 ns forward biases its CMFB sense well by more than 0.3 V for up to 45 ns, until the low detector starves the sense pair. With a 100 Ohm switch and a 1 ns edge the forward bias reached 0.361 V at tt, 0.410 V at ss and 0.308 V at ff, on the schematic, in the ngspice runs of the second review recorded in doc/design_review.rst. Those decks were run by hand and are not kept in the project. A switch that resets or shorts the outputs from outside, such as the reset of an integrator, must therefore take longer than about 50 ns to pull an output down, or limit its current. An overdrive through the inputs stays within the limit of row `well_forward_bias`, which the swing testbench checks with overdrives both ways. No testbench forces an output.
 
-**Held one-sided overdrive.** While an input overdrive is held that leaves the low output near the detector trip, the detector, its output bothb and the CMFB clamp switch on and off in a limit cycle with a period of about 0.15 us at tt (0.12 us at ff), and the tailwell drop swings between 0 and 200 mV. The specification sets no requirement during an overdrive, and the output common mode is not regulated then. The tailwell drop stays below the 0.3 V limit on forward bias, and after the overdrive the macro recovers within the limits of rows `output_cm` and `wake_up`.
+**Held one-sided overdrive.** While an input overdrive is held that leaves the low output near the detector trip, the detector, its output bothb and the CMFB clamp switch on and off in a limit cycle with a period of about 0.15 us at tt (0.12 us at ff, schematic, from the same review runs), and the tailwell drop swings between 0 and 200 mV. The specification sets no requirement during an overdrive, and the output common mode is not regulated then. The tailwell drop stays below the 0.3 V limit on forward bias, and after the overdrive the macro recovers within the limits of rows `output_cm` and `wake_up`.
 
 **Conditions not simulated.** The macro was verified only in the network and load of Application, within the supply and temperature range above, and without a trim. Output common-mode error under mismatch is given before any trim.

@@ -11,7 +11,7 @@ The small-signal loops agree. The transistors' gain of -2 loop has 66.61 deg of 
 ## Attempts
 
 1. Second pole and nulling zero fitted only between 1/20 and 1/2 of the unity-gain frequency, where the loop crosses unity: 20.7% (signoff sim of tests/cases/crossings.toml, benches and model, in make datasheet at commit b1e3ef7).
-2. A third pole and a feed-forward zero added, fitted from 1/20 to 3 times the unity-gain frequency, which matches the open-loop response within 0.005 dB and 0.03 deg in the loop band: 21.6% (signoff sim of tests/cases/crossings.toml, bench model, on the model of this commit).
+2. A third pole and a feed-forward zero added, fitted from 1/20 to 3 times the unity-gain frequency, which matches the open-loop response within 0.005 dB and 0.03 deg in the loop band: 21.6% (the crossings run of make datasheet at commit 0579c0a, bench model).
 3. The first stage's tanh limit replaced by i = vid/(1 + |vid/vsat|^k)^(1/k) with k from 2 to 10, at the same slew rate, and the slew rate scaled from 0.8 to 1.5 times its fit: the model settles in 126.2 ns to 128.3 ns, 19.7% to 21.7% apart. The undershoot near 120 ns stays between -0.36 mV and -0.47 mV in every case, and the transistors' early trace at 20 ns lies between k = 2 and k = 3. These runs were made by hand on the model of attempt 2 and were not kept in the model.
 
 The best figure is 20.7%, from attempt 1. The model of attempt 2 is kept, because it also matches the open-loop unity-gain frequency and phase margin, which attempt 1 gives 12% low and up to 4 deg high.
