@@ -45,7 +45,7 @@ wake: netlists
 	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # the corners of tests/cases/crossings.toml, outside CI
-CROSSINGS := ff_cold_low,ss_cold_high,ss_bcs,ff_wcs,ss_hot_typ
+CROSSINGS := ff_cold_low,ss_cold_high,ss_bcs,ff_wcs,ss_hot_typ,ss_hot_bcs
 crossings: netlists
 	signoff sim tests/cases/crossings.toml $(BENCHES) model --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 

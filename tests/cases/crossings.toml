@@ -42,3 +42,12 @@ name = "ss_hot_typ"
 process = "ss"
 vdd = 1.08
 temp = 85
+
+[[corner]]
+name = "ss_hot_bcs"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
