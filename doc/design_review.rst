@@ -133,6 +133,10 @@ The first group of cases below came from a review of the built design at tt, ss 
      - high
      - Not seen with the reworked bias generator and the rail release. The same wake-up with 0.1 V of input settled at 27.0 mV with typical passives and 16.9 mV with wcs passives, common mode within 10 mV in 1.24 us and 1.33 us, before the top cascodes were shortened, which lowered the resting common mode there by about 10 mV.
      - wake_up at ss_hot in CI; make crossings
+   * - At ss, 1.08 V, 85 C with bcs passives the replica's sink cascode left saturation, and the output common mode reached 32.8 mV.
+     - high
+     - x drives Rrw through an NMOS gain stage and no longer follows vdd. 13.2 mV there.
+     - make crossings at ss_hot_bcs
    * - At 1.08 V and 85 C the static common-mode error was 68.4 mV at ss and 44.0 mV at tt with typical passives.
      - medium
      - The reworked bias generator brought it to 23.0 mV at ss with wcs passives, and with typical passives it stayed at 25.2 mV at rest and 33.1 mV over the swing, because the top sources left saturation there. The top cascodes are now 1 um long and vbpc is vdd/5, which gives 16.3 mV and 22.4 mV over the swing.

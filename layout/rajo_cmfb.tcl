@@ -25,13 +25,16 @@ set replicaSource {4 2 1}
 set replicaDiode {4 4 1}
 set replicaGate {4 1 1}
 set replicaResistor 109.5
-set sensor {2 2 1}
-set sensorDiode {8 4 4}
+set ixDiode {8 4 4}
+set ixAmplifier {0.7 4 1}
+set ixSource {7 4 1}
+set rwSink {8 4 4}
+set rwCascode {3 1 1}
 set levelSource {4 1 1}
 set levelDiode {4 4 1}
 set levelResistor1 127
 set levelResistor2 65
-set filterCap {25 25}
+set filterCap {30 30}
 set starver {2 0.5 1}
 set starverOff {1 0.5 1}
 
@@ -52,7 +55,7 @@ set level2Segments 4
 
 # floorplan, bottom to top: band name and kind (n on the substrate, p in the vdd well)
 set floorplan {
-  passives n wells n replican n replicap p mirror1 n mirror2 n mirror3 n mirror4 n sourcep p sourcen n sense n
+  passives n wells n copies n replican n replicap p mirror1 n mirror2 n mirror3 n mirror4 n sourcep p sourcen n sense n
 }
 foreach {name kind} $floorplan {
   set items($name) {}
@@ -149,9 +152,10 @@ well tailwell {
   mos Mlimit pmos $limit {kd gl tailwell}
   mos Mgl pmos $limitGate {gl gl tailwell}
 }
-band replican
+band copies
 mos Mxq nmos $limitSink {gq ixd vss}
 mos Mx0 nmos $clampSink {kc ixd vss}
+mos Mxr nmos $rwSink {xs ixd vss}
 band passives
 resistor Rload $loadResistor vdd tailwell $loadSegments
 
@@ -159,15 +163,19 @@ resistor Rload $loadResistor vdd tailwell $loadSegments
 band wells
 well rw {mos Mrep pmos $replica {xr vbt vdd}}
 well xr {mos Mrepc pmos $replicaCascode {x pg xr}}
-mos Mxd nmos $sensorDiode {ixd ixd vss}
+band copies
+mos Mxd nmos $ixDiode {ixd ixd vss}
 band replican
 mos Mrepsinkc nmos $replicaSinkCascode {x cg n1}
 mos Mrepsink nmos $replicaSink {n1 vbn vss}
 mos Mrepdiode nmos $replicaDiode {repd repd vss}
 mos Mrepcasc nmos $replicaGate {vc vc repd}
+band copies
+mos Mg nmos $ixAmplifier {ixd x vss}
+mos Mxrc nmos $rwCascode {rw vc xs}
 band replicap
 mos Mrepsrc pmos $replicaSource {vc vbt vdd}
-mos Mx pmos $sensor {ixd x rw}
+mos Mgsrc pmos $ixSource {ixd vbp vdd}
 mos Mlb pmos $levelSource {cg vbt vdd}
 band passives
 resistor Rrw $replicaResistor vdd rw $replicaSegments
@@ -201,7 +209,7 @@ mos Mbothgl pmos $bothSwitch {gl bothb vdd}
 # power-down switches, each in the band of its net
 foreach {place name net gate} {
   sourcen Mtailpdp tailp pd  sourcen.right Mtailpdn tailn pd
-  replican Mvcoff vc pd  replican Mixdoff ixd pd  replican Mn1off n1 pd  replican Mnboff nb pd
+  replican Mvcoff vc pd  copies Mixdoff ixd pd  replican Mn1off n1 pd  replican Mnboff nb pd
 } {
   band {*}[split $place .]
   mos $name nmos $switch [list $net $gate vss]
@@ -520,10 +528,6 @@ foreach track $tracks {
   rect m4 [expr {min($x1 - 0.2, $x2 - 0.5)}] [expr {$ty - 0.13}] [expr {$x2 + 0.2}] [expr {$ty + 0.13}]
   if {![info exists where($net)]} {set where($net) [list $x1 $ty]}
 }
-
-# vbp passes through the block unused, so its pin is a lone metal4 pad
-set where(vbp) [list -1.0 [expr {$base + 0.5}]]
-rect m4 -1.3 [expr {$base + 0.37}] -0.7 [expr {$base + 0.63}]
 
 # ports in the order of the schematic, then every inner net under its schematic name
 set ports {vdd vss outp outn vcm tailwell vbp vbt vbn pd pdb}

@@ -16,7 +16,6 @@ C {ipin.sym} 1160 3240 0 0 {name=pvbn lab=vbn}
 C {ipin.sym} 800 200 0 0 {name=ppd lab=pd}
 C {ipin.sym} 2440 1400 0 0 {name=ppdb lab=pdb}
 T {sense pairs} 40 -180 0 0 0.4 0.4 {}
-T {no device uses it} 100 112 0 0 0.2 0.2 {}
 T {pair sources to kc when
 off, no path from kc} 110 300 0 0 0.2 0.2 {}
 T {drains the
@@ -123,14 +122,21 @@ T {folding cascode copy, sinks
 at the first-stage vds} 1360 3020 0 0 0.2 0.2 {}
 T {seven nmos units, sinks
 minus tops of the first stage} 950 3280 0 0 0.2 0.2 {}
-T {0.94 pF to vdd, so x starts
-high and ix from zero} 1360 2975 0 0 0.2 0.2 {}
-T {x to vdd turns Mx off} 1550 2805 0 0 0.2 0.2 {}
-T {small, so x stays inside
-both cascode ranges} 1970 2825 0 0 0.2 0.2 {}
-T {four fingers,
-split three to one} 1600 3060 0 0 0.2 0.2 {}
-T {power-down pull-down} 2010 3040 0 0 0.2 0.2 {}
+T {1.35 pF to vdd, the dominant pole
+of the loop. x starts high, so
+ix rises from zero} 1360 2975 0 0 0.2 0.2 {}
+T {x to vdd in power-down} 1530 2805 0 0 0.2 0.2 {}
+T {x at one nmos vgs, inside both
+cascode ranges at any supply} 1480 3100 0 0 0.2 0.2 {}
+T {on vbp, above the largest ix.
+vbt rings under overload} 1730 2625 0 0 0.2 0.2 {}
+T {diode, four fingers
+like Mxr} 1890 3090 0 0 0.2 0.2 {}
+T {takes ix from Rrw, four fingers.
+Mx0 and Mxq copy three and one} 2290 3090 0 0 0.2 0.2 {}
+T {cascode, holds Mxr
+near the kc voltage} 2290 2880 0 0 0.2 0.2 {}
+T {power-down pull-down} 2050 3050 0 0 0.2 0.2 {}
 T {Rload over 1.05, for the tops
 and the vdd tail unit left out} 1980 2620 0 0 0.2 0.2 {}
 T {power-down pull-down} 1450 3260 0 0 0.2 0.2 {}
@@ -389,9 +395,9 @@ N 1140 2840 1220 2840 {lab=pg}
 N 700 2770 1180 2770 {lab=cg}
 N 1180 2770 1180 3080 {lab=cg}
 N 1180 3080 1220 3080 {lab=cg}
-N 1260 2960 1760 2960 {lab=x}
-N 1760 2960 1760 2840 {lab=x}
-N 1760 2840 1780 2840 {lab=x}
+N 1260 2960 1640 2960 {lab=x}
+N 1640 2960 1640 3020 {lab=x}
+N 1640 3020 1660 3020 {lab=x}
 N 1600 2870 1600 2850 {lab=vdd}
 N 1600 2900 1620 2900 {lab=vdd}
 N 1620 2900 1620 2860 {lab=vdd}
@@ -404,24 +410,42 @@ N 1440 3220 1460 3220 {lab=vss}
 N 1460 3220 1460 3260 {lab=vss}
 N 1460 3260 1440 3260 {lab=vss}
 N 1820 2670 1820 2600 {lab=vdd}
-N 1820 2730 1820 2810 {lab=rw}
+N 1820 2730 1820 2760 {lab=rw}
 N 1260 2700 1320 2700 {lab=rw}
 N 1320 2700 1320 2760 {lab=rw}
-N 1320 2760 1820 2760 {lab=rw}
-N 1820 2840 1920 2840 {lab=vdd}
-N 1820 2870 1820 2990 {lab=ixd}
-N 1820 3050 1820 3400 {lab=vss}
-N 1820 3020 1800 3020 {lab=vss}
-N 1800 3020 1800 3060 {lab=vss}
-N 1800 3060 1820 3060 {lab=vss}
-N 1820 2930 2120 2930 {lab=ixd}
-N 1880 2930 1880 3020 {lab=ixd}
-N 1880 3020 1860 3020 {lab=ixd}
-N 2020 2960 2020 2930 {lab=ixd}
-N 2020 3020 2020 3400 {lab=vss}
-N 2020 2990 2040 2990 {lab=vss}
-N 2040 2990 2040 3030 {lab=vss}
-N 2040 3030 2020 3030 {lab=vss}
+N 1320 2760 2260 2760 {lab=rw}
+N 1700 2670 1700 2600 {lab=vdd}
+N 1700 2700 1720 2700 {lab=vdd}
+N 1720 2700 1720 2640 {lab=vdd}
+N 1720 2640 1700 2640 {lab=vdd}
+N 1700 2730 1700 2930 {lab=ixd}
+N 1700 2930 1700 2990 {lab=ixd}
+N 1700 3050 1700 3400 {lab=vss}
+N 1700 3020 1720 3020 {lab=vss}
+N 1720 3020 1720 3080 {lab=vss}
+N 1720 3080 1700 3080 {lab=vss}
+N 1700 2930 2200 2930 {lab=ixd}
+N 1820 2930 1820 3020 {lab=ixd}
+N 1820 3020 1840 3020 {lab=ixd}
+N 1880 2930 1880 2990 {lab=ixd}
+N 1880 3050 1880 3400 {lab=vss}
+N 1880 3020 1900 3020 {lab=vss}
+N 1900 3020 1900 3080 {lab=vss}
+N 1900 3080 1880 3080 {lab=vss}
+N 2060 2930 2060 2960 {lab=ixd}
+N 2060 3020 2060 3400 {lab=vss}
+N 2060 2990 2080 2990 {lab=vss}
+N 2080 2990 2080 3030 {lab=vss}
+N 2080 3030 2060 3030 {lab=vss}
+N 2200 2930 2200 3020 {lab=ixd}
+N 2200 3020 2220 3020 {lab=ixd}
+N 2260 2760 2260 2810 {lab=rw}
+N 2260 2870 2260 2990 {lab=xs}
+N 2260 2840 2360 2840 {lab=vss}
+N 2260 3050 2260 3400 {lab=vss}
+N 2260 3020 2280 3020 {lab=vss}
+N 2280 3020 2280 3080 {lab=vss}
+N 2280 3080 2260 3080 {lab=vss}
 N 2600 2670 2600 2600 {lab=vdd}
 N 2600 2700 2620 2700 {lab=vdd}
 N 2620 2700 2620 2660 {lab=vdd}
@@ -495,14 +519,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2580 3000 0 0 {name=Mrepcasc l=1u w=4u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 3160 0 0 {name=Mrepdiode l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2920 0 0 {name=Mvcoff l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1820 2700 0 0 {name=Rrw w=0.5e-6 l=109.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2840 0 0 {name=Mx l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3020 0 1 {name=Mxd l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2990 0 0 {name=Mixdoff l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2700 0 0 {name=Mgsrc l=4u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3020 0 0 {name=Mg l=4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2840 0 0 {name=Mxrc l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3020 0 0 {name=Mxr l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3020 0 0 {name=Mxd l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 2990 0 0 {name=Mixdoff l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2700 0 0 {name=Mrep l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2840 0 0 {name=Mrepc l=0.7u w=98u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3080 0 0 {name=Mrepsinkc l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3240 0 0 {name=Mrepsink l=4u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1420 2930 0 0 {name=Cx model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 2930 0 0 {name=Cx model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 2900 0 0 {name=Mxon l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 3220 0 0 {name=Mn1off l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2700 0 0 {name=Mlb l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -591,10 +618,13 @@ C {lab_wire.sym} 1340 2960 0 0 {name=l77 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1600 2850 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 2900 0 0 {name=l79 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1400 3220 0 0 {name=l80 sig_type=std_logic lab=pd}
-C {lab_wire.sym} 1700 2760 0 0 {name=l81 sig_type=std_logic lab=rw}
-C {lab_pin.sym} 1920 2840 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 2990 0 0 {name=l83 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2120 2930 0 1 {name=l84 sig_type=std_logic lab=ixd}
+C {lab_wire.sym} 1560 2760 0 0 {name=l81 sig_type=std_logic lab=rw}
+C {lab_pin.sym} 1660 2700 0 0 {name=l82 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2020 2990 0 0 {name=l83 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 2140 2930 0 0 {name=l84 sig_type=std_logic lab=ixd}
+C {lab_pin.sym} 2220 2840 0 0 {name=l91 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2360 2840 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2260 2940 0 0 {name=l93 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 2560 2700 0 0 {name=l85 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 2700 3000 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 2950 0 0 {name=l87 sig_type=std_logic lab=vss}

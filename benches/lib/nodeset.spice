@@ -1,16 +1,16 @@
 * settled idle levels of rajo as xdut, written by tools/nodeset.py from the idle
 * testbench at tt, ss, ff, so that newton starts near the operating point
-.nodeset v(inn)={0.09568+0.36170*vdd-0.08967*vdd*vdd}
-.nodeset v(inp)={0.09568+0.36170*vdd-0.08967*vdd*vdd}
-.nodeset v(outn)={-0.31035+1.08294*vdd-0.27179*vdd*vdd}
-.nodeset v(outp)={-0.31035+1.08294*vdd-0.27179*vdd*vdd}
-.nodeset v(xdut.o1n)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
-.nodeset v(xdut.o1p)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
+.nodeset v(inn)={0.06296+0.40753*vdd-0.10559*vdd*vdd}
+.nodeset v(inp)={0.06296+0.40753*vdd-0.10559*vdd*vdd}
+.nodeset v(outn)={-0.40754+1.21914*vdd-0.31913*vdd*vdd}
+.nodeset v(outp)={-0.40754+1.21914*vdd-0.31913*vdd*vdd}
+.nodeset v(xdut.o1n)={1.37824-1.21806*vdd+0.38313*vdd*vdd}
+.nodeset v(xdut.o1p)={1.37824-1.21806*vdd+0.38313*vdd*vdd}
 .nodeset v(xdut.pdb)={-0.00247+1.00436*vdd-0.00192*vdd*vdd}
-.nodeset v(xdut.tailwell)={-0.12524+1.10718*vdd-0.09611*vdd*vdd}
+.nodeset v(xdut.tailwell)={-0.12044+1.09986*vdd-0.09332*vdd*vdd}
 .nodeset v(xdut.vbn)={0.98830-0.86411*vdd+0.25283*vdd*vdd}
 .nodeset v(xdut.vbnc)={1.30756-1.55645*vdd+0.77470*vdd*vdd}
-.nodeset v(xdut.vbp)={-0.92336+1.49198*vdd-0.17254*vdd*vdd}
+.nodeset v(xdut.vbp)={-0.92331+1.49189*vdd-0.17250*vdd*vdd}
 .nodeset v(xdut.vbpc)={0.02150+0.16595*vdd+0.01482*vdd*vdd}
 .nodeset v(xdut.vbt)={-0.62179+0.91518*vdd+0.18613*vdd*vdd}
 .nodeset v(xdut.vcm)={-0.07370+0.62975*vdd-0.05716*vdd*vdd}
@@ -37,49 +37,50 @@
 .nodeset v(xdut.xbias.pgate)={-0.74693+1.15668*vdd-0.00644*vdd*vdd}
 .nodeset v(xdut.xbias.start)={0.00118-0.00215*vdd+0.00100*vdd*vdd}
 .nodeset v(xdut.xbias.vbnr)={1.21762-1.36141*vdd+0.62778*vdd*vdd}
-.nodeset v(xdut.xbias.xcp)={-1.01930+1.61314*vdd-0.21466*vdd*vdd}
+.nodeset v(xdut.xbias.xcp)={-1.01925+1.61305*vdd-0.21463*vdd*vdd}
 .nodeset v(xdut.xbias.xct)={-0.73955+0.94875*vdd+0.18531*vdd*vdd}
 .nodeset v(xdut.xbias.xnn)={-1.73348+2.99802*vdd-1.15149*vdd*vdd}
 .nodeset v(xdut.xbias.xnp)={0.43629-0.81424*vdd+0.53376*vdd*vdd}
 .nodeset v(xdut.xbias.xnt)={0.24318-0.54391*vdd+0.43659*vdd*vdd}
-.nodeset v(xdut.xcmfb.bothb)={-0.52111+1.91861*vdd-0.40380*vdd*vdd}
-.nodeset v(xdut.xcmfb.cg)={1.59894-2.10398*vdd+1.03389*vdd*vdd}
-.nodeset v(xdut.xcmfb.gl)={-0.69734+0.79927*vdd+0.21758*vdd*vdd}
-.nodeset v(xdut.xcmfb.gq)={0.60402-0.40627*vdd+0.08699*vdd*vdd}
-.nodeset v(xdut.xcmfb.ixd)={0.76048-0.36212*vdd-0.03579*vdd*vdd}
-.nodeset v(xdut.xcmfb.kc)={0.78397-0.62502*vdd+0.15902*vdd*vdd}
-.nodeset v(xdut.xcmfb.kd)={-0.09940+1.03467*vdd-0.10559*vdd*vdd}
-.nodeset v(xdut.xcmfb.lown)={0.02207-0.03770*vdd+0.01706*vdd*vdd}
-.nodeset v(xdut.xcmfb.lowp)={0.02207-0.03770*vdd+0.01706*vdd*vdd}
-.nodeset v(xdut.xcmfb.n1)={0.37938-0.94977*vdd+0.66424*vdd*vdd}
-.nodeset v(xdut.xcmfb.nb)={1.05467-0.98811*vdd+0.31105*vdd*vdd}
-.nodeset v(xdut.xcmfb.nbs)={-1.78917+3.07839*vdd-1.17670*vdd*vdd}
-.nodeset v(xdut.xcmfb.pg)={1.23928-1.36660*vdd+0.55619*vdd*vdd}
-.nodeset v(xdut.xcmfb.ref)={0.72970-0.48207*vdd+0.07297*vdd*vdd}
-.nodeset v(xdut.xcmfb.refs1)={0.49966+0.22670*vdd-0.23151*vdd*vdd}
-.nodeset v(xdut.xcmfb.refs2)={0.49966+0.22670*vdd-0.23151*vdd*vdd}
-.nodeset v(xdut.xcmfb.repd)={0.79703-0.53915*vdd+0.08613*vdd*vdd}
-.nodeset v(xdut.xcmfb.rw)={-0.22158+1.28365*vdd-0.17251*vdd*vdd}
-.nodeset v(xdut.xcmfb.sensen)={0.48620+0.25257*vdd-0.24379*vdd*vdd}
-.nodeset v(xdut.xcmfb.sensep)={0.48620+0.25257*vdd-0.24379*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailgn)={0.78308-0.24602*vdd+0.12716*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailgp)={0.78308-0.24602*vdd+0.12716*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailn)={0.57306+0.07376*vdd-0.13000*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailp)={0.57306+0.07376*vdd-0.13000*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailswn)={0.81844-0.31590*vdd+0.17778*vdd*vdd}
-.nodeset v(xdut.xcmfb.tailswp)={0.81844-0.31590*vdd+0.17778*vdd*vdd}
-.nodeset v(xdut.xcmfb.vc)={1.64135-0.92498*vdd+0.01333*vdd*vdd}
-.nodeset v(xdut.xcmfb.x)={-1.04620+1.41204*vdd-0.11850*vdd*vdd}
-.nodeset v(xdut.xcmfb.xr)={1.91050-1.35790*vdd+0.34106*vdd*vdd}
-.nodeset v(xdut.xota1.cs)={0.58163+0.70363*vdd-0.45442*vdd*vdd}
-.nodeset v(xdut.xota1.fn)={0.17931-0.52280*vdd+0.46387*vdd*vdd}
-.nodeset v(xdut.xota1.fp)={0.17931-0.52280*vdd+0.46387*vdd*vdd}
-.nodeset v(xdut.xota1.tn)={0.63356+0.20877*vdd-0.07775*vdd*vdd}
-.nodeset v(xdut.xota1.tp)={0.63356+0.20877*vdd-0.07775*vdd*vdd}
+.nodeset v(xdut.xcmfb.bothb)={-0.52109+1.91859*vdd-0.40380*vdd*vdd}
+.nodeset v(xdut.xcmfb.cg)={1.59891-2.10393*vdd+1.03386*vdd*vdd}
+.nodeset v(xdut.xcmfb.gl)={-0.72497+0.83463*vdd+0.20668*vdd*vdd}
+.nodeset v(xdut.xcmfb.gq)={0.58778-0.38500*vdd+0.08021*vdd*vdd}
+.nodeset v(xdut.xcmfb.ixd)={0.78004-0.38719*vdd-0.02804*vdd*vdd}
+.nodeset v(xdut.xcmfb.kc)={0.79174-0.63546*vdd+0.16246*vdd*vdd}
+.nodeset v(xdut.xcmfb.kd)={-0.04804+0.96802*vdd-0.08462*vdd*vdd}
+.nodeset v(xdut.xcmfb.lown)={0.02329-0.03954*vdd+0.01776*vdd*vdd}
+.nodeset v(xdut.xcmfb.lowp)={0.02329-0.03954*vdd+0.01776*vdd*vdd}
+.nodeset v(xdut.xcmfb.n1)={0.52324-1.16636*vdd+0.74479*vdd*vdd}
+.nodeset v(xdut.xcmfb.nb)={1.05465-0.98808*vdd+0.31104*vdd*vdd}
+.nodeset v(xdut.xcmfb.nbs)={-1.78918+3.07841*vdd-1.17671*vdd*vdd}
+.nodeset v(xdut.xcmfb.pg)={1.23925-1.36656*vdd+0.55617*vdd*vdd}
+.nodeset v(xdut.xcmfb.ref)={0.72432-0.47449*vdd+0.07032*vdd*vdd}
+.nodeset v(xdut.xcmfb.refs1)={0.49519+0.23306*vdd-0.23376*vdd*vdd}
+.nodeset v(xdut.xcmfb.refs2)={0.49519+0.23306*vdd-0.23376*vdd*vdd}
+.nodeset v(xdut.xcmfb.repd)={0.79703-0.53916*vdd+0.08613*vdd*vdd}
+.nodeset v(xdut.xcmfb.rw)={-0.26857+1.35595*vdd-0.20012*vdd*vdd}
+.nodeset v(xdut.xcmfb.sensen)={0.47577+0.26715*vdd-0.24884*vdd*vdd}
+.nodeset v(xdut.xcmfb.sensep)={0.47577+0.26715*vdd-0.24884*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailgn)={0.78369-0.24709*vdd+0.12763*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailgp)={0.78369-0.24709*vdd+0.12763*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailn)={0.56561+0.08423*vdd-0.13365*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailp)={0.56561+0.08423*vdd-0.13365*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailswn)={0.81898-0.31685*vdd+0.17819*vdd*vdd}
+.nodeset v(xdut.xcmfb.tailswp)={0.81898-0.31685*vdd+0.17819*vdd*vdd}
+.nodeset v(xdut.xcmfb.vc)={1.64135-0.92499*vdd+0.01334*vdd*vdd}
+.nodeset v(xdut.xcmfb.x)={3.27001-5.14998*vdd+2.35143*vdd*vdd}
+.nodeset v(xdut.xcmfb.xr)={1.80781-1.17158*vdd+0.25710*vdd*vdd}
+.nodeset v(xdut.xcmfb.xs)={0.67045-0.42613*vdd+0.06472*vdd*vdd}
+.nodeset v(xdut.xota1.cs)={0.54897+0.74939*vdd-0.47032*vdd*vdd}
+.nodeset v(xdut.xota1.fn)={0.17943-0.52294*vdd+0.46391*vdd*vdd}
+.nodeset v(xdut.xota1.fp)={0.17943-0.52294*vdd+0.46391*vdd*vdd}
+.nodeset v(xdut.xota1.tn)={0.63362+0.20869*vdd-0.07773*vdd*vdd}
+.nodeset v(xdut.xota1.tp)={0.63362+0.20869*vdd-0.07773*vdd*vdd}
 .nodeset v(xdut.xota2.ln)={-0.00009+1.00016*vdd-0.00007*vdd*vdd}
-.nodeset v(xdut.xota2.low)={-0.01939+1.02940*vdd-0.01177*vdd*vdd}
+.nodeset v(xdut.xota2.low)={-0.01667+1.02517*vdd-0.01012*vdd*vdd}
 .nodeset v(xdut.xota2.lp)={-0.00009+1.00016*vdd-0.00007*vdd*vdd}
-.nodeset v(xdut.xota2.xc1.1)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
-.nodeset v(xdut.xota2.xc2.1)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
-.nodeset v(xdut.xota2.zn)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
-.nodeset v(xdut.xota2.zp)={1.37180-1.20903*vdd+0.37998*vdd*vdd}
+.nodeset v(xdut.xota2.xc1.1)={1.37824-1.21807*vdd+0.38313*vdd*vdd}
+.nodeset v(xdut.xota2.xc2.1)={1.37824-1.21807*vdd+0.38313*vdd*vdd}
+.nodeset v(xdut.xota2.zn)={1.37824-1.21807*vdd+0.38313*vdd*vdd}
+.nodeset v(xdut.xota2.zp)={1.37824-1.21807*vdd+0.38313*vdd*vdd}
