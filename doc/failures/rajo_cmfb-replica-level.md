@@ -6,4 +6,4 @@ x now drives an NMOS (Mg, 0.7 um by 4 um) that takes part of the current of a so
 
 Two trials did not stay. Mgsrc first sat on vbt, which rings by about 15 mV when both outputs are overdriven high. The source current then fell while the replica asked for more, and the tailwell drop peaked at 267 mV at ff and 274 mV at the slow crossing (in that trial the mirror devices were 2 um long). vbp moves by about 3.5 mV in the same event, and the peaks are 242 mV and 262 mV. The capacitor on x was first to be 35 um square for more phase margin, but the kit's cap_cmim generator draws at most 30 um, and the 30 um square (1.35 pF) leaves 63 degrees at tt, so one capacitor stays.
 
-The sizing runs used the extracted netlist of the earlier layout with the new devices edited in by hand, in the swing testbench and in a rest deck at the eleven corners. The loop gains and phase margins above and the final figures are from the extracted view of the present layout: output_cm is 13.2 mV at ss, 1.08 V, 85 C with bcs passives and 18.0 mV at ff, 1.32 V, 85 C with wcs passives (make crossings), and 14.3 mV at ff among the CI corners (signoff sim of the five CI corners).
+The sizing runs used the extracted netlist of the earlier layout with the new devices edited in by hand, in the swing testbench and in a rest deck at the eleven corners. The loop gains, phase margins and levels of x above are from decks run by hand on the extracted view of the present layout, and the final figures from the testbenches on the same view: output_cm is 13.2 mV at ss, 1.08 V, 85 C with bcs passives, 5.5 mV at ss, 1.08 V, -20 C with bcs passives and 18.0 mV at ff, 1.32 V, 85 C with wcs passives, and 14.3 mV at ff among the CI corners (make datasheet at commit c64178f).
