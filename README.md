@@ -79,7 +79,7 @@ Every figure below is from `make datasheet` at commit c64178f (the extracted run
 | Power-down current at ff, 85 C | at most 500 nA | 318 nA |
 | Supply power at tt | at most 400 uW | 259 uW |
 
-Bias start-up after the 100 us ramp is 0 at every corner. The stretch row on power-down current at 27 C (50 nA) is met at 15.0 nA. The project's own rows hold the well forward bias of the startup testbench (at most 231 mV) and of the wake testbench (at most 212 mV) to 300 mV. The model's THD is flat from 100 Hz to 20 kHz, and the transistors give within 2.1 dB of it at 10 kHz (doc/thd.md, from `make thd` at commit 92a2244).
+Bias start-up after the 100 us ramp is 0 at every corner. The stretch row on power-down current at 27 C (50 nA) is met at tt (15.0 nA) and missed with fast transistors at 1.32 V. The project's own rows hold the well forward bias of the startup testbench (at most 231 mV) and of the wake testbench (at most 212 mV) to 300 mV. The model's THD is flat from 100 Hz to 20 kHz, and the transistors give within 2.1 dB of it at 10 kHz (doc/thd.md, from `make thd` at commit 92a2244).
 
 One row keeps less than 10% margin at its worst corner: noise at ss_hot is 18.2 uVrms against 20 uVrms (9%). The contributions of single devices were not broken down. A larger input pair would lower its flicker noise, but its gate capacitance on the 33.8 kOhm network sets the pole that the loop phase margin row guards (61.5 deg at ff against 55 deg), so the pair was kept near 40 um2 and the margin is left at 9%. The attempts on the common-mode sigma, and the well forward bias that a larger mirror costs, are recorded in doc/attempts.
 
