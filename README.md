@@ -93,12 +93,12 @@ The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodes
 
 ## Planted faults
 
-Each fault is a patch in tests/cases that signoff applies to a copy of the project. All are caught in CI. The figures are from `.ci/run` in a fresh clone at commit e7f5c1e.
+Each fault is a patch in tests/cases that signoff applies to a copy of the project. All are caught in CI. The figures are from `.ci/run` in a fresh clone at commit 479a05a.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | sense and reference wells of the CMFB swapped in schematic and layout, so the common-mode feedback turns positive | fault_cmfb_wells_swapped.patch | output_cm (every corner) |
-| the low detector's two pull-downs in series, so a starved output can stay low under a held differential | fault_cmfb_low_detector_series.patch | output_cm (214.7 mV at tt, three corners outside) |
+| the low detector's two pull-downs in series, so a starved output can stay low under a held differential | fault_cmfb_low_detector_series.patch | output_cm (231.4 mV at ff_hot_low, four corners outside) |
 | Miller capacitors wired straight to o1, which shorts the nulling resistors | fault_nulling_resistor_shorted.patch | phase_margin (30.6 deg at ff) |
 | the same patch, judged on the model fitted from the faulty circuit's block runs, whose nulling zero moves into the right half plane | fault_nulling_resistor_shorted.patch (entry nulling_resistor_shorted_model) | model_loop_phase_margin (39.7 deg at ff, every corner below 55 deg) |
 | tail-well contact left out of the drawn first stage | fault_ota1_tailwell_tap.patch | LVS of signoff/rajo_ota1.toml |
