@@ -31,8 +31,8 @@ pex: layout netlists venv
 	  $(VENV_PYTHON) tools/wellcap.py build/layout/$$cell.gds build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
-# the sign-off of a drawn block simulates its extracted view
-test: pex
+# the sign-off and the corner runs simulate the drawn blocks as extracted
+test sim mc wake crossings: pex
 
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
