@@ -133,9 +133,9 @@ The first group of cases below came from a review of the built design at tt, ss 
      - high
      - Not seen with the reworked bias generator and the rail release. The same wake-up with 0.1 V of input settled at 27.0 mV with typical passives and 16.9 mV with wcs passives, common mode within 10 mV in 1.24 us and 1.33 us, before the top cascodes were shortened, which lowered the resting common mode there by about 10 mV.
      - wake_up at ss_hot in CI; make crossings
-   * - At ss, 1.08 V, 85 C with bcs passives the replica's sink cascode left saturation, and the output common mode reached 32.8 mV.
+   * - At ss, 1.08 V, 85 C, bcs passives, the replica's sink cascode left saturation and the common mode reached 32.8 mV.
      - high
-     - x drives Rrw through an NMOS gain stage and no longer follows vdd. 13.2 mV there.
+     - x drives Rrw through an NMOS gain stage, not following vdd. 13.2 mV extracted (make datasheet, c64178f).
      - make crossings at ss_hot_bcs
    * - At 1.08 V and 85 C the static common-mode error was 68.4 mV at ss and 44.0 mV at tt with typical passives.
      - medium

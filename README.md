@@ -48,7 +48,7 @@ Magic's IHP extraction has no n-well to substrate capacitance, and RAJO's wells 
 
 ## Results
 
-Every figure below is from `make datasheet` at commit c64178f (the extracted run, `signoff sim signoff/rajo.toml` of every testbench and the model bench at the five CI corners), whose netlists and benches are those that CI judges. In the View column, extracted means rajo_ota1 and rajo_cmfb as their extracted layouts with well capacitance and rajo_bias and rajo_ota2 as schematics, and model means the Verilog-A model fitted at the corner by the model bench from that view's block runs. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs passives), ff (1.32 V, 85 C, bcs passives), and the two crossings that bind most rows, ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_hot_low (ff, 1.08 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt with fixed seeds. doc/datasheet.md gives every row in the schematic view as well, and at the crossings.
+Every figure below is from `make datasheet` at commit c64178f (the extracted run, `signoff sim signoff/rajo.toml` of every testbench and the model bench at the five CI corners), whose netlists and benches are those that CI judges. In the View column, extracted means rajo_ota1 and rajo_cmfb as their extracted layouts with well capacitance and rajo_bias and rajo_ota2 as schematics, and model means the Verilog-A model fitted at the corner by the model bench from that view's block runs. The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs passives), ff (1.32 V, 85 C, bcs passives), and the two crossings that bind most rows, ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_hot_low (ff, 1.08 V, 85 C, bcs passives). The mismatch rows use 30 samples at tt with fixed seeds, on the extracted view. doc/datasheet.md gives every row in the schematic view as well, and at the crossings.
 
 | Row | Limit | View | tt | ss | ff | ss_hot | ff_hot_low |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ One row keeps less than 10% margin at its worst corner: noise at ss_hot is 18.2 
 
 ## Operating point
 
-The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodeset.spice (cmloop its copy for the bare leaves), which sets every net of the macro to its settled idle level. `make nodeset` writes both from idle runs at tt, ss and ff as quadratics in vdd, because a nodeset cannot use the temperature. With them Newton iteration converges at all five CI corners and at five of the six crossings, without ngspice's transient fallback. At ss, 1.32 V, -20 C the fitted levels are those of ff at 85 C, and ngspice falls back to the transient there. The device nodes inside the drawn blocks, and the nets that only the extraction names, are left out, because a nodeset on a node that the simulated view lacks stops ngspice. The schematic view (`--schematic`) therefore starts from the same files. After a change to a circuit `make nodeset` must be run again.
+The openloop, cmloop, step, idle and noise testbenches include benches/lib/nodeset.spice (cmloop its copy for the bare leaves), which sets every net of the macro to its settled idle level. `make nodeset` writes both from idle runs at tt, ss and ff as quadratics in vdd, because a nodeset cannot use the temperature. With them Newton iteration converges at all five CI corners and at five of the six crossings, without ngspice's transient fallback (run logs of make datasheet at commit c64178f, extracted view). At ss, 1.32 V, -20 C the fitted levels are those of ff at 85 C, and ngspice falls back to the transient there. The device nodes inside the drawn blocks, and the nets that only the extraction names, are left out, because a nodeset on a node that the simulated view lacks stops ngspice. The schematic view (`--schematic`) therefore starts from the same files. After a change to a circuit `make nodeset` must be run again.
 
 ## Crossings
 

@@ -76,7 +76,7 @@ When pd falls, the macro wakes up in the following sequence:
 3. While an output is below the detector trip of about 0.2 V, the CMFB clamp holds tailwell at vdd and the first stage lifts both outputs.
 4. Once both outputs are high the rail release pulls them down, and the CMFB takes over the common mode.
 
-Wake-up is specified from the release of pd until the differential output is within 1 mV and the common mode within 10 mV of their final values (row `wake_up`, bias start-up included). The testbench drives pd through 1 kOhm with a 1 ns edge and holds an input for 200 mV of differential output. The row is judged on devices without mismatch. With mismatch at ss and a full-scale output held, wake-up exceeds 2 us in some samples.
+Wake-up is specified from the release of pd until the differential output is within 1 mV and the common mode within 10 mV of their final values (row `wake_up`, bias start-up included). The testbench drives pd through 1 kOhm with a 1 ns edge and holds an input for 200 mV of differential output. The row is judged on devices without mismatch. With mismatch at ss and a full-scale output held, wake-up exceeds 2 us in some samples (3 of 30 at +400 mV and 4 of 30 at -400 mV, worst 2.58 us, extracted view at commit c64178f, in copies of the wake testbench run by hand and not kept).
 
 ## Electrical characteristics
 

@@ -2,7 +2,7 @@
 
 The row model_agreement holds the model's 0.1% settling time within 15% of the transistors'. It is met at the five corners of CI and at five of the six crossings of tests/cases/crossings.toml (0.05% to 1.6%, make datasheet at commit c64178f). At the crossing ss_hot_typ (ss, 1.08 V, 85 C, typical passives) the transistors settle in 105.5 ns and the model in 127.9 ns, 21.2% apart. This case is outside CI and stays listed in signoff/pending.
 
-The analysis and the attempts below were run before the rest drop replica of rajo_cmfb was changed at commit c64178f, when the two settling times were 105.4 ns and 128.2 ns (21.6%). Measured the same way on the model bench's step waveforms of both designs, the change moved the last undershoot of the transistors and of the model by about 0.004 mV.
+The analysis and the attempts below were run before the rest drop replica of rajo_cmfb was changed at commit c64178f, when the two settling times were 105.4 ns and 128.2 ns (21.6%). Measured the same way on the step waveforms of the model bench at ss_hot_typ, extracted view, of both designs (a run by hand at d3edad9 and make datasheet at c64178f), the change moved the last undershoot of the transistors and of the model by about 0.004 mV.
 
 ## Analysis
 
