@@ -44,8 +44,8 @@ mc: netlists
 wake: netlists
 	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j $(JOBS)
 
-# the corners of tests/cases/crossings.toml, outside CI
-CROSSINGS := ff_cold_low,ss_cold_high,ss_bcs,ff_wcs,ss_hot_typ,ss_hot_bcs
+# every corner of tests/cases/crossings.toml, outside CI
+CROSSINGS := $(shell python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("tests/cases/crossings.toml", "rb"))["corner"]))')
 crossings: netlists
 	signoff sim tests/cases/crossings.toml $(BENCHES) model --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
